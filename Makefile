@@ -3,44 +3,56 @@
 PDK_ROOT ?= /opt/pdk
 KIT := $(PDK_ROOT)/ihp-sg13g2
 LIBERTY := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-CELLS_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 PYTHON ?= python3
 BUILD := build
+NETLISTS := netlist/servo_bias.spice netlist/dac.spice netlist/limiter.spice netlist/ota.spice \
+  netlist/core.spice netlist/drivers.spice
+HV_DECKS := step ramp ramp_order
 
-.PHONY: all logic logic-check test check step signoff pending clean
+.PHONY: all logic hv hv-check test check step signoff pending clean
 
 all: logic
 
-# synthesise the control logic
-$(BUILD)/logic/servo_ctrl.json: rtl/servo_ctrl.sv
+# synthesise the control logic onto the kit's cells
+$(BUILD)/logic/servo_ctrl_mapped.v: rtl/servo_ctrl.sv
 	mkdir -p $(BUILD)/logic
 	TMPDIR=/tmp yosys -q -l $(BUILD)/logic/yosys.log -p "read_liberty -lib $(LIBERTY); \
 	  read_slang rtl/servo_ctrl.sv; synth -top servo_ctrl -flatten; \
 	  dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; \
-	  hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean; \
-	  tee -o $(BUILD)/logic/stat.txt stat -liberty $(LIBERTY); write_json $@"
+	  tee -o $(BUILD)/logic/stat.txt stat -liberty $(LIBERTY); write_verilog -noattr $@"
 
-# write the transistor-level logic netlist
-netlist/servo_ctrl.spice: $(BUILD)/logic/servo_ctrl.json tools/logic_netlist.py
-	$(PYTHON) tools/logic_netlist.py $< $(CELLS_SPICE) $@
+# give the cells their Liberty functions for co-simulation
+$(BUILD)/logic/servo_ctrl_gates.v: $(BUILD)/logic/servo_ctrl_mapped.v
+	TMPDIR=/tmp yosys -q -p "read_liberty -ignore_miss_func $(LIBERTY); read_verilog $<; \
+	  hierarchy -top servo_ctrl; flatten; opt_clean; write_verilog -noattr $@"
 
-logic: netlist/servo_ctrl.spice
+# compile the co-simulation model that d_cosim loads
+$(BUILD)/logic/servo_ctrl.vvp: $(BUILD)/logic/servo_ctrl_gates.v
+	{ echo '`timescale 1ns / 1ps'; cat $<; } > $(BUILD)/logic/servo_ctrl_cosim.v
+	iverilog -g2012 -o $@ $(BUILD)/logic/servo_ctrl_cosim.v
 
-# rebuild the logic netlist and compare it with the committed one
-logic-check:
-	rm -f $(BUILD)/logic/servo_ctrl.json
-	$(MAKE) logic
-	git diff --exit-code -- netlist/servo_ctrl.spice
+logic: $(BUILD)/logic/servo_ctrl.vvp
+
+# write the hv stress includes of the transient benches
+hv:
+	for deck in $(HV_DECKS); do \
+	  $(PYTHON) tools/hv_pairs.py bench/$$deck.spice bench/hv/$${deck}_save.inc \
+	    bench/hv/$${deck}_pairs.inc $(NETLISTS) || exit 1; \
+	done
+
+# rewrite the hv includes and compare them with the committed ones
+hv-check: hv
+	git diff --exit-code -- bench/hv
 
 # project tests
 test:
 	$(PYTHON) -m pytest -q tests
 
-# logic rebuilt from source and the project's own tests
-check: logic-check test
+# logic built from source, generated includes compared, project tests
+check: logic hv-check test
 
 # whole circuit at typical
-step:
+step: logic
 	signoff sim signoff/servo.toml step --corner tt
 
 # full sign-off

@@ -37,6 +37,8 @@ VRF rfin 0 0
 .control
 save v(vdd) v(xservo.vcol) v(xservo.dacout) v(xservo.hold) v(lna_b) i(v.xload.vsense) i(vsensecc) i(vsupply)
 
+.include bench/hv/ramp_save.inc
+
 * ramp at code 63
 tran 20n 30u
 meas tran vcol_peak max v(xservo.vcol)
@@ -50,11 +52,18 @@ let ilna_peak_ma = ilna_peak * 1e3
 let error = 100 * abs(current / 5e-3 - 1)
 let icc_in_ua = icc_in * 1e6
 let icc_out_ua = -icc_out * 1e6
+
+* largest voltage across any hv device pair
+.include bench/hv/ramp_pairs.inc
 echo "vcol_peak_v = $&vcol_peak"
 echo "dacout_peak_v = $&dacout_peak"
 echo "icc_in_below_vcc_ua = $&icc_in_ua"
 echo "icc_out_max_ua = $&icc_out_ua"
 echo "ilna_peak_ma = $&ilna_peak_ma"
 echo "error_pct = $&error"
+echo "hv_max_v = $&hv_max"
+echo "hv_max_pair: $hv_max_pair"
+echo "hv_gate_max_v = $&hv_gate_max"
+echo "hv_gate_max_pair: $hv_gate_max_pair"
 .endc
 .end

@@ -55,6 +55,7 @@ VRFLATE late_rfin 0 0
 .control
 save v(low_vdd) v(low_vcc) i(vsenselow) i(v.xlowload.vsense) v(xlow.vcol)
 save v(late_vcc) v(xlate.vcol) v(xlate.hold) v(late_b) i(v.xlateload.vsense)
+.include bench/hv/ramp_order_save.inc
 tran 20n 30u
 
 * VCC current into the IP while VDD is below VCC, at code 0
@@ -71,10 +72,17 @@ meas tran current_late avg i(v.xlateload.vsense) from = 28u to = 30u
 let ilna_peak_ma = ilna_peak * 1e3
 let error_late = 100 * abs(current_late / 5e-3 - 1)
 
+
+* largest voltage across any hv device pair
+.include bench/hv/ramp_order_pairs.inc
 echo "icc_in_below_vcc_ua = $&icc_in_ua"
 echo "error_code0_pct = $&error_low"
 echo "ilna_peak_late_ma = $&ilna_peak_ma"
 echo "vcol_peak_late_v = $&vcol_peak"
 echo "error_late_pct = $&error_late"
+echo "hv_max_v = $&hv_max"
+echo "hv_max_pair: $hv_max_pair"
+echo "hv_gate_max_v = $&hv_gate_max"
+echo "hv_gate_max_pair: $hv_gate_max_pair"
 .endc
 .end

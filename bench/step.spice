@@ -37,6 +37,7 @@ VRF rfin 0 0
 
 .control
 save v(xservo.xanalog.vcol) v(xservo.xanalog.dacout) v(lna_b) i(v.xload.vsense) i(vsupply) v(xservo.d5)
+.include bench/hv/step_save.inc
 tran 20n 27u
 
 * settled currents at the end of each code
@@ -79,6 +80,9 @@ let idd = -supply * 1e6
 meas tran vcol_peak max v(xservo.xanalog.vcol) from = 5u to = 27u
 meas tran dacout_peak max v(xservo.xanalog.dacout) from = 5u to = 27u
 
+
+* largest voltage across any hv device pair
+.include bench/hv/step_pairs.inc
 echo "error_code8_pct = $&error8"
 echo "error_code56_pct = $&error56"
 echo "error_back8_pct = $&error_back8"
@@ -90,5 +94,9 @@ echo "settle_max_us = $&settle_max"
 echo "idd_ua = $&idd"
 echo "vcol_peak_v = $&vcol_peak"
 echo "dacout_peak_v = $&dacout_peak"
+echo "hv_max_v = $&hv_max"
+echo "hv_max_pair: $hv_max_pair"
+echo "hv_gate_max_v = $&hv_gate_max"
+echo "hv_gate_max_pair: $hv_gate_max_pair"
 .endc
 .end

@@ -48,15 +48,18 @@ First review
        past 5 us.
      - high
      - The F3 fix, with g_m1/C_c of at least 6.3e5 per second and C_f of 1 pF.
-     - ``step`` at every corner, printing settle_max_us, vcol_peak_v and dacout_peak_v. The
-       run stops at a clock edge in ngspice and is listed as pending.
+     - ``step`` at every corner, printing settle_max_us, vcol_peak_v and dacout_peak_v
+       (2.90 us, 1.24 V and 1.69 V at typical, with the logic co-simulated).
    * - F5
      - VDD of 3.6 V across sg13_hv gate oxide rated 3.3 V, through level shifters or dump gates
        at VDD.
      - medium
      - No level shifters. Switch gates swing 0 to VDDD and the dump returns to ground.
-     - Open. The print of the largest voltage across any hv device pair in ``step`` and
-       ``ramp`` is not built yet.
+     - ``step``, ``ramp`` and ``ramp_order`` print hv_max_v, the largest voltage across any
+       pair of terminals of any sg13_hv device, and hv_gate_max_v, the largest across gate
+       oxide, with the device that sets each (includes written by ``tools/hv_pairs.py``). At
+       typical both equal VDD, 3.30 V, on the limiter's precharge pull-down and offset guard, so
+       the fast corner at 3.6 V will pass 3.3 V there. That case is open in ``signoff/pending``.
    * - F6
      - Noise at code 63. Summing every core device counts the LNA's own base shot noise.
      - low

@@ -111,6 +111,26 @@ The whole circuit with the inputs driven straight from their sources, the trapez
 replica. The same run with the HBTs' self-heating off and the inputs through resistors
 stopped at 9.24 us.
 
-Status: open. The ``step`` deck keeps its drivers (50 ohm on CLK, 1 kohm on RST_N and CODE),
-gear integration at 1e-4 and self-heating, and starts the clock at 5 us, after the servo has
-started. It stops at a clock edge, and the rows that use it are listed in signoff/pending.
+Fix: the whole-circuit run co-simulates the logic. Yosys maps ``rtl/servo_ctrl.sv`` onto the
+kit's cells and writes the functional gate-level netlist from the kit's Liberty, Icarus compiles it
+(``make logic``), and ngspice runs it through ``d_cosim``. Only the switch drivers
+(``netlist/drivers.spice``) stay at transistor level, so no kit flip-flop at transistor level enters
+the run. The ``step`` deck kept its drivers (50 ohm on CLK, 1 kohm on RST_N and CODE), gear
+integration at 1e-4 and self-heating, and ran through its 27 us at typical in about 6 minutes of
+CPU (``signoff sim signoff/servo.toml step --corner tt``).
+
+Both switches of a pair off at a code step
+------------------------------------------
+
+The first drive registered each bit and its complement on the same clock edge. A co-simulated
+run at the slow corner (ss, -40 C, VDDD 1.08 V) stopped at a switch-gate node at 9.36 us (case C3
+of the design review). There both gates of a changing pair pass mid-swing together, where V_SG is
+near 0.7 V against a threshold near 0.9 V, so both switches are off at once and the cascode drain
+is stranded. A fixed skew between the two lines helps in one direction and hurts in the other, and a
+co-simulated register has no delay at all.
+
+Fix: each bit has a rising-edge register and a falling-edge copy of it. The dump gate is their AND
+and the output gate their NOR, so the line that turns a switch on moves at the rising edge and the
+line that turns the other switch off moves at the next falling edge, 25 ns later, in both
+directions. The ``drivers`` bench shows the lower line of each pair at every time point of a ramp
+from code 0 to 63 and back.

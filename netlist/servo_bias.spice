@@ -25,9 +25,34 @@ XCCOL VCOL GND cap_cmim w=51.6u l=51.6u     $ C_COL 4 pF, replica Miller loop at
 CWHOLD HOLD GND 20f       $ hold line to the OTA
 .ends servo_analog
 
+* code control, co-simulated
+* Icarus runs the gate-level netlist that Yosys writes from the kit's Liberty, so the cells act
+* as their Liberty functions say, with no delay. The bridges give the logic's outputs 0.2 ns edges
+* at VDDD levels, and the transistor-level drivers take it from there.
+.subckt servo_logic VDDD GND CLK RST_N CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 A0 A1 A2 A3 A4 A5 AB0 AB1 AB2 AB3 AB4 AB5
+.model cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/servo_ctrl.vvp"]
+.model tologic adc_bridge in_low={0.4*vddd} in_high={0.6*vddd} rise_delay=0.1n fall_delay=0.1n
+.model toanalog dac_bridge out_low=0 out_high={vddd} t_rise=0.2n t_fall=0.2n
+AINPUTS [CLK RST_N CODE5 CODE4 CODE3 CODE2 CODE1 CODE0] [clk_d rst_d code5_d code4_d code3_d code2_d code1_d code0_d] tologic
+ALOGIC [clk_d rst_d code5_d code4_d code3_d code2_d code1_d code0_d]
++ [a5_d a4_d a3_d a2_d a1_d a0_d ab5_d ab4_d ab3_d ab2_d ab1_d ab0_d] cosim
+AOUTPUTS [a5_d a4_d a3_d a2_d a1_d a0_d ab5_d ab4_d ab3_d ab2_d ab1_d ab0_d] [A5 A4 A3 A2 A1 A0 AB5 AB4 AB3 AB2 AB1 AB0] toanalog
+
+* input pins and their wires
+CCLK CLK GND 10f
+CRST RST_N GND 10f
+CCODE0 CODE0 GND 10f
+CCODE1 CODE1 GND 10f
+CCODE2 CODE2 GND 10f
+CCODE3 CODE3 GND 10f
+CCODE4 CODE4 GND 10f
+CCODE5 CODE5 GND 10f
+.ends servo_logic
+
 * whole IP with its code control
 .subckt servo_bias VDD VCC VDDD GND IREF CLK RST_N CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 LNA_B LNA_C LNA_E
-XCTRL VDDD GND CLK RST_N CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 D0 D1 D2 D3 D4 D5 DB0 DB1 DB2 DB3 DB4 DB5 servo_ctrl
+XCTRL VDDD GND CLK RST_N CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 A0 A1 A2 A3 A4 A5 AB0 AB1 AB2 AB3 AB4 AB5 servo_logic
+XDRV VDDD GND A0 A1 A2 A3 A4 A5 AB0 AB1 AB2 AB3 AB4 AB5 D0 D1 D2 D3 D4 D5 DB0 DB1 DB2 DB3 DB4 DB5 drivers
 XANALOG VDD VCC GND IREF D0 D1 D2 D3 D4 D5 DB0 DB1 DB2 DB3 DB4 DB5 LNA_B LNA_C LNA_E servo_analog
 
 * switch drive wire loads

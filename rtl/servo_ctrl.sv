@@ -1,4 +1,6 @@
 // Servo DAC code control
+`timescale 1ns / 1ps
+
 module servo_ctrl (
     input  logic       clk,
     input  logic       rst_n,
@@ -8,13 +10,15 @@ module servo_ctrl (
 );
 
     logic [5:0] target;
+    logic [5:0] rise;
+    logic [5:0] fall;
     logic [5:0] next;
     logic       busy;
     logic       enable;
     logic       gated_clk;
 
     // gate the clock once the code is reached
-    assign busy = (code != target) || (dac != target);
+    assign busy = (code != target) || (rise != target) || (fall != rise);
 
     always_latch
         if (!clk) enable = busy;
@@ -28,18 +32,23 @@ module servo_ctrl (
 
     // step one LSB toward the target
     always_comb
-        if (dac < target)      next = dac + 6'd1;
-        else if (dac > target) next = dac - 6'd1;
-        else                   next = dac;
+        if (rise < target)      next = rise + 6'd1;
+        else if (rise > target) next = rise - 6'd1;
+        else                    next = rise;
 
-    // register both polarities of the switch drive
     always_ff @(posedge gated_clk or negedge rst_n)
-        if (!rst_n) begin
-            dac   <= '0;
-            dac_n <= '1;
-        end else begin
-            dac   <= next;
-            dac_n <= ~next;
-        end
+        if (!rst_n) rise <= '0;
+        else        rise <= next;
+
+    // repeat each step half a cycle later
+    always_ff @(negedge gated_clk or negedge rst_n)
+        if (!rst_n) fall <= '0;
+        else        fall <= rise;
+
+    // Drive each steering pair so that the line that turns a switch on moves at the rising
+    // edge and the line that turns the other off moves at the next falling edge. Both switches
+    // of a changing bit then conduct for half a cycle, whichever way the bit goes.
+    assign dac   = rise & fall;
+    assign dac_n = ~(rise | fall);
 
 endmodule

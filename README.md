@@ -15,7 +15,7 @@ to the 10 uA reference that you supply.
 
     IREF 10 uA -> dac (PMOS, sg13_hv) -> limiter -> VCOL (replica collector) ---+--> ota (+)
                     ^ switch gates at VDDD         C_COL to GND               |     VCC -> ota (-)
-    CODE -> servo_ctrl                             C_f to the replica base ---+
+    CODE -> servo_ctrl -> drivers                  C_f to the replica base ---+
                                                    replica npn13G2, emitter through R_ER
     ota output --+-- R_F --+-- R_BL ---------------> LNA_B (25 units) <-- 10 pF <-- RF source
                  |         C_F
@@ -30,11 +30,20 @@ present, then releases it slowly. The DAC dumps its unused current to ground.
 | dac | netlist/dac.spice | Reference diode, cascode bias, 63-unit offset branch, bits of 19 x 2^k units |
 | ota | netlist/ota.spice | Two-stage Miller OTA with C_c and R_z, output hold |
 | limiter | netlist/limiter.spice | Series NMOS, tracking gate bias, collector clamp, start-up hold |
-| servo_ctrl | rtl/servo_ctrl.sv | Code sampling and one-LSB-a-clock stepping, async reset to 0 |
-| servo_bias | netlist/servo_bias.spice | Top level with C_F, C_f, C_COL and the loop probe |
+| servo_ctrl | rtl/servo_ctrl.sv | Code sampling, one-LSB-a-clock stepping, async reset to 0, drive with direction-dependent edges |
+| drivers | netlist/drivers.spice | Transistor-level buffers at VDDD, one for each switch gate line |
+| servo_bias | netlist/servo_bias.spice | Top level with the co-simulated logic, C_F, C_f, C_COL and the loop probe |
 
-netlist/servo_ctrl.spice is generated from rtl/servo_ctrl.sv by Yosys and
-tools/logic_netlist.py (`make logic`), onto the kit's sg13g2 standard cells.
+The logic runs in the whole-circuit benches as a co-simulation. `make logic` maps
+rtl/servo_ctrl.sv onto the kit's sg13g2 cells with Yosys, writes the functional gate-level
+netlist from the kit's Liberty, and compiles it with Icarus into build/logic/servo_ctrl.vvp,
+which ngspice loads through d_cosim. Only the drivers of the DAC switch gates are transistors.
+
+Each bit has a rising-edge register and a falling-edge copy. The dump gate line is their AND and
+the output gate line their NOR, so the line that turns a switch on moves at the rising clock edge
+and the line that turns the other switch off moves 25 ns later, at the falling edge. Both
+switches of a changing bit conduct during that half cycle, in either direction, and the cascode
+drain is never left without a path.
 
 ## Pins
 
@@ -71,27 +80,33 @@ are not shown here, and signoff/pending lists what is still open.
 | LNA current peak during the ramp, code 63 | 5.12 mA | | ramp |
 | Current error after the ramp | 0.33 % | 6 % | ramp |
 | Collector peak with VCC rising last | 1.43 V | 1.5 V | ramp_order |
-| Whole circuit with logic: error, settling, supply current | not measured | 6 %, 5 us, 550 uA | step |
+| Whole circuit: current error at codes 8, 56, 8 and 63 | 0.33 % | 6 % | step |
+| Whole circuit: settling after 8 to 56 and 56 to 8 | 2.90 us | 5 us | step |
+| Whole circuit: supply current at code 63 | 296 uA | 550 uA | step |
+| Whole circuit: collector and DAC output peaks after reset | 1.24 V and 1.69 V | | step |
+| Largest voltage across an hv device pair, whole circuit | 3.30 V | | step |
+| Lower line of a switch pair during a code ramp, up and down | 6.4 % and 8.5 % of VDDD | | drivers |
 
-The whole-circuit run with the synthesised logic at transistor level stops in ngspice with a
-time step too small at a clock edge, so it gives no figure yet (doc/failures.rst). At the slow
-and fast corners the operating-point benches find no operating point yet, and at the fast
-corner the limiter does not release the DAC current. signoff/pending lists these items with
-their reasons.
+The step run co-simulates the logic and took about 6 minutes of CPU. The largest voltage across
+an hv device pair equals VDD at this corner, on the limiter's precharge pull-down (drain to bulk)
+and on the gate of its offset guard. At the slow and fast corners the operating-point benches
+find no operating point yet, and at the fast corner the limiter does not release the DAC
+current. signoff/pending lists these items with their reasons.
 
 ## Using it
 
-You need the IHP SG13G2 kit under $PDK_ROOT, ngspice 45, Yosys with read_slang, and `signoff`,
+You need the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with d_cosim and Icarus Verilog's
+libvvp, Icarus Verilog, Yosys with read_slang, and `signoff`,
 the project's sign-off tool. `signoff` judges the benches against the specification's table in
 signoff/servo.limits.toml and prints a verdict as its last line. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-Run the whole circuit at typical, with the synthesised logic at transistor level:
+Run the whole circuit at typical, with the synthesised logic co-simulated:
 
     make step
 
-Run the tests as CI does (logic rebuilt from source, the project's own tests, then the whole
-sign-off):
+Run the tests as CI does (logic built from source, generated includes compared, the project's
+own tests, then the whole sign-off):
 
     make check && signoff run signoff/servo.toml
 

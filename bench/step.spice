@@ -80,7 +80,6 @@ let idd = -supply * 1e6
 meas tran vcol_peak max v(xservo.xanalog.vcol) from = 5u to = 27u
 meas tran dacout_peak max v(xservo.xanalog.dacout) from = 5u to = 27u
 
-
 * largest voltage across any hv device pair
 .include bench/hv/step_pairs.inc
 echo "error_code8_pct = $&error8"

@@ -4,14 +4,16 @@ PDK_ROOT ?= /opt/pdk
 KIT := $(PDK_ROOT)/ihp-sg13g2
 LIBERTY := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python
 BUILD := build
 NETLISTS := netlist/servo_bias.spice netlist/dac.spice netlist/limiter.spice netlist/ota.spice \
   netlist/core.spice netlist/drivers.spice
-HV_DECKS := step ramp ramp_order
+HV_DECKS := step ramp order
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic hv hv-check test check step signoff pending clean
+.PHONY: all logic layout layout-png hv hv-check test check step crossings emitter-sweep signoff pending clean
 
-all: logic
+all: logic layout
 
 # synthesise the control logic onto the kit's cells
 $(BUILD)/logic/servo_ctrl_mapped.v: rtl/servo_ctrl.sv
@@ -33,6 +35,15 @@ $(BUILD)/logic/servo_ctrl.vvp: $(BUILD)/logic/servo_ctrl_gates.v
 
 logic: $(BUILD)/logic/servo_ctrl.vvp
 
+# draw the core and its picture
+$(BUILD)/layout/core.gds: layout/core.py
+	$(PYTHON_EXE) layout/core.py $@
+
+layout: $(BUILD)/layout/core.gds
+
+layout-png: $(BUILD)/layout/core.gds
+	$(PYTHON_EXE) layout/core_png.py $< doc/core_layout.png
+
 # write the hv stress includes of the transient benches
 hv:
 	for deck in $(HV_DECKS); do \
@@ -48,16 +59,24 @@ hv-check: hv
 test:
 	$(PYTHON) -m pytest -q tests
 
-# logic built from source, generated includes compared, project tests
-check: logic hv-check test
+# logic and layout built from source, generated includes compared, project tests
+check: logic layout hv-check test
 
 # whole circuit at typical
 step: logic
 	signoff sim signoff/servo.toml step --corner tt
 
-# full sign-off
+# block benches at the crossings of the ranges, outside CI
+crossings: logic layout
+	sh tools/crossings.sh
+
+# LNA emitter-path resistance sweep at typical, outside CI
+emitter-sweep: logic layout
+	signoff sim signoff/servo.toml emitter_sweep --corner tt --schematic --out $(BUILD)/emitter_sweep
+
+# full sign-off of every configuration
 signoff:
-	signoff run signoff/servo.toml
+	status=0; for config in $(CONFIGS); do echo "Signing off $$config"; signoff run $$config || status=1; done; exit $$status
 
 pending:
 	cat signoff/pending

@@ -1,7 +1,6 @@
 Servo current over all 64 codes
 .include netlist/servo_bias.spice
 .include bench/lna_load.spice
-.include bench/servo_nodeset.spice
 
 * supplies and reference
 VSUPPLY vdd_source 0 {vdd}
@@ -43,11 +42,11 @@ XSERVO vdd vcc 0 iref d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 lna_b lna_c lna_
 XLOAD lna_b lna_c lna_e vcc rfin 0 lna_load
 VRF rfin 0 0
 
-.control
-* Find each operating point by direct iteration and at most 1 us of transient, skipping gmin
-* and source stepping, which at the slow and fast corners ran for up to 30 minutes before failing
-optran 1 0 0 100n 1u 0
+* Tie every node to ground through 1 Tohm. Without it the first Newton step meets a singular
+* matrix in the R_BR chain and the HBT thermal nodes return NaN at the slow corner.
+.option rshunt=1e12
 
+.control
 * sweep all codes from one operating point to the next
 dc vcode 0 63 1
 let current = i(v.xload.vsense)
@@ -69,12 +68,17 @@ let i63 = current[63] * 1e3
 let e0 = error[0]
 let e32 = error[32]
 let e63 = error[63]
+
+* collector against VCC at code 63, which is the OTA's input offset
+let offset = 1000 * (v(xservo.vcol) - v(vcc))
+let offset63 = offset[63]
 echo "ilna_code0_ma = $&i0"
 echo "ilna_code32_ma = $&i32"
 echo "ilna_code63_ma = $&i63"
 echo "error_code0_pct = $&e0"
 echo "error_code32_pct = $&e32"
 echo "error_code63_pct = $&e63"
+echo "ota_offset_code63_mv = $&offset63"
 echo "error_max_pct = $&error_max"
 echo "step_min_lsb = $&step_min"
 .endc

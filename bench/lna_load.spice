@@ -1,10 +1,10 @@
 * LNA test load
-.subckt lna_load LNA_B LNA_C LNA_E VCC RFIN GND
+.subckt lna_load LNA_B LNA_C LNA_E VCC RFIN GND emitter_ohm=0.15
 
 * emitter and collector inductors, Q 10 at 2.4 GHz
 * VSENSE reads the LNA collector current.
 LE LNA_E EMITTER 0.1n
-RLE EMITTER GND 0.15
+RLE EMITTER GND {emitter_ohm}
 VSENSE VCC FEED 0
 LC FEED COLLECTOR 4n
 RLC COLLECTOR LNA_C 6.0

@@ -1,7 +1,6 @@
 Servo loop gain at codes 0 and 63
 .include netlist/servo_bias.spice
 .include bench/lna_load.spice
-.include bench/servo_nodeset.spice
 
 * supplies and reference
 VSUPPLY vdd_source 0 {vdd}
@@ -36,11 +35,11 @@ VRF rfin 0 0
 * current injection into the core side of the OTA output probe
 IINJECT 0 xservo.bias dc 0 ac 0
 
-.control
-* Find each operating point by direct iteration and at most 1 us of transient, skipping gmin
-* and source stepping, which at the slow and fast corners ran for up to 30 minutes before failing
-optran 1 0 0 100n 1u 0
+* Tie every node to ground through 1 Tohm. Without it the first Newton step meets a singular
+* matrix in the R_BR chain and the HBT thermal nodes return NaN at the slow corner.
+.option rshunt=1e12
 
+.control
 * code 0: inject a voltage in series with the probe
 alter v.xservo.vprobe acmag = 1
 alter iinject acmag = 0

@@ -3,7 +3,9 @@
 
 Reads the per-device output noise densities that bench/noise.spice writes
 for codes 0 and 63, sums the bias devices of the IP in power, and prints the
-figures. The LNA units, the source and the load are left out of the sum.
+figures. The LNA units, the source and the load are left out of the sum. The
+LNA units are found by their collector on LNA_C in the core's netlist, because
+an extracted core numbers its devices afresh.
 """
 import math
 import os
@@ -46,17 +48,40 @@ def device_totals(values):
     return devices
 
 
-def is_bias_device(device):
+def lna_units(cells_text):
+    """Names of the core's npn13G2 instances whose collector is LNA_C."""
+    units = set()
+    inside = False
+    for line in cells_text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == "core"
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x") and any(field.lower() == "npn13g2" for field in fields):
+            if len(fields) < 5:
+                raise ValueError(f"npn13G2 instance with too few nodes: {line!r}")
+            if fields[1].lower() == "lna_c":
+                units.add(keyword)
+    if not units:
+        raise ValueError("no npn13G2 with its collector on LNA_C in the core's netlist")
+    return units
+
+
+def is_bias_device(device, lna):
     """Devices inside the IP, except the LNA units of the core."""
     path = device.split(".")
     if len(path) < 3 or path[1] != "xservo":
         return False
-    return not (path[2] == "xcore" and path[3].startswith("xql"))
+    return not (path[2] == "xcore" and len(path) > 3 and path[3] in lna)
 
 
-def summarise(values):
+def summarise(values, lna):
     devices = device_totals(values)
-    bias = {name: density for name, density in devices.items() if is_bias_device(name)}
+    bias = {name: density for name, density in devices.items() if is_bias_device(name, lna)}
     excluded = {name: density for name, density in devices.items() if name not in bias}
     if not bias:
         raise ValueError("no bias devices found under xservo")
@@ -81,11 +106,15 @@ def block_counts(devices):
 
 
 def main(folder):
+    cells = Path(folder) / "cells.spice"
+    print(f"reading {cells}")
+    lna = lna_units(cells.read_text())
+    print(f"LNA units left out: {len(lna)}")
     results = {}
     for code in CODES:
         path = Path(folder) / f"noise_code{code}.txt"
         print(f"reading {path}")
-        results[code] = summarise(parse_densities(path.read_text()))
+        results[code] = summarise(parse_densities(path.read_text()), lna)
 
     for code in CODES:
         result = results[code]

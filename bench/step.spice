@@ -14,16 +14,17 @@ RREFERENCE iref 0 1g
 CREFERENCE iref 0 1p
 
 * 20 MHz clock and reset through their drivers
-* Start the clock and release reset at 5 us, once the servo has started.
-VCLOCK clk_source 0 pulse(0 {vddd} 5.01u 1n 1n 24n 50n)
+* Start the clock and release reset at 15 us. The servo takes up to 11 us to start at the slow
+* corner, and the first code must settle on a running loop.
+VCLOCK clk_source 0 pulse(0 {vddd} 15.01u 1n 1n 24n 50n)
 RCLOCK clk_source clk 50
-VRESET rst_source 0 pwl(0 0 5u 0 5.002u {vddd})
+VRESET rst_source 0 pwl(0 0 15u 0 15.002u {vddd})
 RRESET rst_source rst_n 1k
 
-* code 8 from reset, 56 at 9 us, 8 at 15 us, 63 at 21 us, changed between clock edges
-VCODELOW low_source 0 pwl(0 0 21.035u 0 21.037u {vddd})
+* code 8 from reset, 56 at 19 us, 8 at 25 us, 63 at 31 us, changed between clock edges
+VCODELOW low_source 0 pwl(0 0 31.035u 0 31.037u {vddd})
 VCODE3 code3_source 0 {vddd}
-VCODEHIGH high_source 0 pwl(0 0 9.035u 0 9.037u {vddd} 15.035u {vddd} 15.037u 0 21.035u 0 21.037u {vddd})
+VCODEHIGH high_source 0 pwl(0 0 19.035u 0 19.037u {vddd} 25.035u {vddd} 25.037u 0 31.035u 0 31.037u {vddd})
 RCODE0 low_source code0 1k
 RCODE1 low_source code1 1k
 RCODE2 low_source code2 1k
@@ -38,13 +39,13 @@ VRF rfin 0 0
 .control
 save v(xservo.xanalog.vcol) v(xservo.xanalog.dacout) v(lna_b) i(v.xload.vsense) i(vsupply) v(xservo.d5)
 .include bench/hv/step_save.inc
-tran 20n 27u
+tran 20n 37u
 
 * settled currents at the end of each code
-meas tran settled8 avg i(v.xload.vsense) from = 8.5u to = 9u
-meas tran settled56 avg i(v.xload.vsense) from = 14.5u to = 15u
-meas tran back8 avg i(v.xload.vsense) from = 20.5u to = 21u
-meas tran settled63 avg i(v.xload.vsense) from = 26.5u to = 27u
+meas tran settled8 avg i(v.xload.vsense) from = 18.5u to = 19u
+meas tran settled56 avg i(v.xload.vsense) from = 24.5u to = 25u
+meas tran back8 avg i(v.xload.vsense) from = 30.5u to = 31u
+meas tran settled63 avg i(v.xload.vsense) from = 36.5u to = 37u
 
 * error of each settled code
 let ideal8 = 250e-6 + 8 * 4.75e-3 / 63
@@ -63,22 +64,22 @@ let error63 = errors[3]
 * last time outside 1% of final after each step
 let deviation_up = abs(i(v.xload.vsense) / settled56 - 1)
 let deviation_down = abs(i(v.xload.vsense) / back8 - 1)
-meas tran leave_up when deviation_up = 0.01 cross = last from = 9.035u to = 15u
-meas tran leave_down when deviation_down = 0.01 cross = last from = 15.035u to = 21u
-let settle_up = (leave_up - 9.035u) * 1e6
-let settle_down = (leave_down - 15.035u) * 1e6
+meas tran leave_up when deviation_up = 0.01 cross = last from = 19.035u to = 25u
+meas tran leave_down when deviation_down = 0.01 cross = last from = 25.035u to = 31u
+let settle_up = (leave_up - 19.035u) * 1e6
+let settle_down = (leave_down - 25.035u) * 1e6
 let settle_max = settle_up
 if settle_down > settle_up
   let settle_max = settle_down
 end
 
 * supply current at code 63
-meas tran supply avg i(vsupply) from = 26.5u to = 27u
+meas tran supply avg i(vsupply) from = 36.5u to = 37u
 let idd = -supply * 1e6
 
 * collector and DAC output excursions after reset
-meas tran vcol_peak max v(xservo.xanalog.vcol) from = 5u to = 27u
-meas tran dacout_peak max v(xservo.xanalog.dacout) from = 5u to = 27u
+meas tran vcol_peak max v(xservo.xanalog.vcol) from = 15u to = 37u
+meas tran dacout_peak max v(xservo.xanalog.dacout) from = 15u to = 37u
 
 * largest voltage across any hv device pair
 .include bench/hv/step_pairs.inc

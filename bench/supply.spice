@@ -1,7 +1,6 @@
 Servo current over the 2.7 to 3.6 V supply
 .include netlist/servo_bias.spice
 .include bench/lna_load.spice
-.include bench/servo_nodeset.spice
 
 * supplies and reference
 VSUPPLY vdd_source 0 {vdd}
@@ -33,11 +32,11 @@ XSERVO vdd vcc 0 iref d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 lna_b lna_c lna_
 XLOAD lna_b lna_c lna_e vcc rfin 0 lna_load
 VRF rfin 0 0
 
-.control
-* Find each operating point by direct iteration and at most 1 us of transient, skipping gmin
-* and source stepping, which at the slow and fast corners ran for up to 30 minutes before failing
-optran 1 0 0 100n 1u 0
+* Tie every node to ground through 1 Tohm. Without it the first Newton step meets a singular
+* matrix in the R_BR chain and the HBT thermal nodes return NaN at the slow corner.
+.option rshunt=1e12
 
+.control
 * sweep down from the top of the range, far from the start-up hold's threshold
 let worst = 0
 

@@ -133,3 +133,90 @@ Second review
        servo starts softly only once VCC is present.
      - ``ramp_order`` with VCC rising from 5 us in 1 us at code 63 prints the peak LNA
        current and the collector peak (5.12 mA and 1.43 V at typical).
+
+Third review: the first circuit at every corner
+-----------------------------------------------
+
+Figures are from ``signoff sim signoff/servo.toml BENCH --corner CORNER`` with the drawn core
+extracted (capacitance only) and every other block as schematic, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - Whole-circuit run with the 91 kit cells at transistor level: 3.5 s of CPU a clock cycle,
+       and a stop at a clock edge.
+     - high
+     - The logic runs in Icarus through d_cosim as the gate-level netlist that Yosys writes from
+       the kit's Liberty (``make logic``). Only the drivers (``netlist/drivers.spice``) are
+       transistors, and servo_ctrl is no listed cell.
+     - ``step`` at tt, slow and fast: 0.33, 0.70 and 0.18 % worst error, settling 2.90, 3.40 and
+       2.67 us, 296, 296 and 301 uA. Each run's folder holds the d_cosim model's link.
+   * - C2
+     - Simulator options chosen at one corner only.
+     - high
+     - Gear at a relative tolerance of 1e-4 for every bench. It ran the step bench through at
+       all three corners. A relative tolerance of 1e-3 halved the CPU time at typical (3.0 against
+       5.9 minutes) but moved settle_max_us from 2.90 to 3.23 us, so it was not taken.
+     - ``step`` at tt, slow and fast (doc/failures.rst).
+   * - C3
+     - Both switches of a pair off at the gate crossing at the slow corner.
+     - high
+     - A rising-edge register and a falling-edge copy of each bit. The dump gate is their AND and
+       the output gate their NOR, so the turning-on line moves at the rising edge and the other
+       line half a cycle later, in both directions.
+     - ``drivers`` from code 0 to 63 and back prints the lower line of each pair and the peak of
+       each common node (see the corner figures in doc/failures.rst). ``step`` at slow.
+   * - C4
+     - Limiter at the fast corner passes only a few uA after release.
+     - high
+     - The limiter was rebuilt (doc/failures.rst gives the cause found and the new scheme).
+     - ``ramp`` at fast: 0.16 % error after start-up, collector peak 1.34 V. ``limiter_block``
+       and ``limiter_load`` at tt, slow and fast, and the crossings (doc/crossings.rst).
+   * - C5
+     - No operating point at slow and fast in the dc, supply, drift, loop and noise benches.
+     - high
+     - The typical-corner node guesses are gone, together with the bound on the transient
+       operating point. Every node has a 1 Tohm shunt to ground in those benches. Self-heating
+       stays on.
+     - dc, supply, drift, loop and noise at tt, slow and fast, and dc with 30 samples at each
+       corner in ``signoff run``.
+   * - C6
+     - Clamp loop relaxation cycle at a light collector load.
+     - medium
+     - The collector has a 250 kohm return to VCC that loads it only while the clamp holds it
+       above VCC, so the limiter never runs starved there.
+     - ``limiter_load`` with fixed loads from 10 nA to 200 uA at -40, 27 and 125 C, printing the
+       collector's peak-to-peak.
+   * - C7
+     - Hold line pulled to VDD puts 3.6 V on hold-switch gates with VCC late.
+     - medium
+     - HOLD is clamped by diodes rather than pulled to VDD.
+     - ``order`` (VCC held at 0 for 20 us) and ``step`` and ``ramp`` print hv_max_v and
+       hv_gate_max_v, with rows of the project's own at 3.3 V. The held state at fast still puts
+       3.59 V across the OTA's output PMOS and 3.49 V across a DAC cascode's drain junction, so
+       hv_stress_order stays listed in ``signoff/pending``.
+   * - C8
+     - An LNA emitter path other than 0.15 ohm.
+     - medium
+     - The core's ``emitter_ohm`` parameter sets R_ER to 25 times the user's emitter path.
+     - ``make emitter-sweep`` (doc/emitter_path.rst): 7.6 % at 1 ohm with the 0.15 ohm setting,
+       0.32 % at most with R_ER matched.
+   * - C9
+     - OTA offset and avalanche at code 63 and 125 C.
+     - low
+     - Budget lines for both. The dc bench prints the collector's offset from VCC at code 63
+       beside the code-63 error, in every mismatch sample.
+     - dc with 30 samples at each corner (ota_offset_code63_mv beside error_code63_pct).
+   * - C10
+     - The planted fault cf_left_out caught nothing, because phase_margin already failed at slow
+       and fast.
+     - low
+     - Follows from C5: phase_margin now holds at every corner (58.7, 62.0 and 54.2 degrees).
+     - signoff's fault run of cf_left_out.

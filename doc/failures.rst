@@ -20,6 +20,34 @@ gives node guesses (the thermal nodes among them) taken from the end of a ``ramp
 the one before. The ``step`` bench starts from a dead circuit with VDD ramping over its first
 microsecond, so its first point needs no guesses. Self-heating stays on in every bench.
 
+The guesses worked at typical only, and the next entry replaces this fix.
+
+Operating point at the slow and fast corners
+---------------------------------------------
+
+With the node guesses taken at typical, code 63, the dc, supply, drift, loop and noise benches
+found no operating point at the slow and fast corners. Each run ended in 'The temperature
+limiting function received NaN' and 'Transient op failed, timestep too small'. In the CI run of
+the first circuit, 61 of the 90 dc runs with mismatch gave no value.
+
+Scratch runs of the slow dc deck showed three causes:
+
+- The thermal-node guesses (2.65 to 2.72 K, the code-63 rise at typical) started the HBTs far
+  from their code-0 temperature, and the first Newton step returned NaN. Without them the same
+  deck reached its point at slow through the transient operating point, in 13 s.
+- The first Newton step from zero met a singular matrix at a node of the R_BR chain. A 1 Tohm
+  shunt on every node (``.option rshunt=1e12``) let the dc bench reach its point at slow, which
+  it did not in 14 minutes without it. At 1 pA per volt the shunt is far below the junction
+  leakage of the devices.
+- The first limiter had more than one DC state at typical. Without guesses, the loop bench at
+  typical found a state with a 0.55 MHz crossover and 118 degrees at code 63, not the running
+  servo, and the dc bench found none. With the rebuilt limiter the same benches found the running
+  servo at every corner.
+
+Fix: the benches keep no node guesses and no bound on the transient operating point, and carry
+the shunt. Self-heating stays on. With the rebuilt limiter, dc, supply, drift, loop and noise
+reach their points at tt, slow and fast, and all 30 typical mismatch samples of dc do.
+
 LNA current spike at release of the start-up hold
 -------------------------------------------------
 
@@ -83,10 +111,30 @@ The clamp then acts as a bang-bang regulator. A wider XCLAMPOFF, which keeps the
 precharge off while the clamp acts, did not remove it, because the precharge is not part of
 the cycle.
 
-Status: open. The collector stays under 1.37 V over the load sweep at -40, 27 and 125 C, so the
-specification's collector limit holds, and the cycle ends as soon as the replica conducts.
-``limiter_load`` now sweeps the load in a transient. The cycle is listed in signoff/pending
-until the clamp loop is damped.
+Status: fixed by the rebuilt limiter in the next entry.
+
+Limiter rebuilt for every corner
+--------------------------------
+
+At the fast corner the first limiter passed about 3 uA after release, DACOUT sat at 2.56 V and
+the LNA ran at 30 to 110 uA whatever the code (``ramp`` and ``limiter_block`` at fast). Its gate
+was fed by 0.1 uA, its clamp and precharge switches were biased at 0.2 uA, and its hold line was
+pulled toward VDD. All three broke requirements of the plan: bias below 1 uA where sg13_hv
+leakage at 125 C reaches it, a clamp loop that relaxed at light load, and hold-switch gates at
+full VDD with VCC late. The first limiter was replaced before the failing node was isolated in a
+run, so the cause is known only as far as the requirement it broke.
+
+Fix: the limiter was rebuilt (``netlist/limiter.spice``). Its gate top is a diode to VCC, the
+gate is fed by a 1 uA PMOS mirror that carries 10 uA while it precharges the 10 pF gate capacitor
+to 0.5 V short of the limiter's onset, and a pair pauses the gate ramp while the collector lags
+50 mV above VCC. The clamp pair takes 3 uA, and a 250 kohm return from the collector to VCC
+loads the collector only while the clamp holds it above VCC. HOLD is clamped by three diodes
+instead of being pulled to VDD, and while held the DAC current goes to ground through an NMOS.
+Every bias is 1 uA or more.
+
+With it, ``ramp`` at fast starts with a 0.16 % error and a 1.34 V collector peak, and
+``limiter_load`` printed a collector peak-to-peak of 0 mV at every fixed load from 10 nA to
+200 uA at -40, 27 and 125 C, at each of tt, slow and fast, with the highest collector at 1.34 V.
 
 Whole-circuit run stops at clock edges
 --------------------------------------
@@ -119,6 +167,15 @@ the run. The ``step`` deck kept its drivers (50 ohm on CLK, 1 kohm on RST_N and 
 integration at 1e-4 and self-heating, and ran through its 27 us at typical in about 6 minutes of
 CPU (``signoff sim signoff/servo.toml step --corner tt``).
 
+Simulator options
+-----------------
+
+Gear integration at a relative tolerance of 1e-4 ran the whole-circuit step bench through at
+the typical, slow and fast corners (5.9 minutes of CPU at typical). A relative tolerance of 1e-3
+at typical took 3.0 minutes and gave the same currents within 0.01 %, but moved settle_max_us
+from 2.90 to 3.23 us, a third of the margin to the 5 us limit, so 1e-4 stays. ``make step``
+therefore takes about 6 minutes, not the 2 minutes planned.
+
 Both switches of a pair off at a code step
 ------------------------------------------
 
@@ -134,3 +191,52 @@ and the output gate their NOR, so the line that turns a switch on moves at the r
 line that turns the other switch off moves at the next falling edge, 25 ns later, in both
 directions. The ``drivers`` bench shows the lower line of each pair at every time point of a ramp
 from code 0 to 63 and back.
+
+Replica-to-LNA ratio under mismatch
+-----------------------------------
+
+The accuracy_mismatch row (mean plus 3 sigma within 6 % over 30 samples) is out of reach with
+the kit's npn13G2 mismatch model, which draws each instance's area with a 10 % sigma whatever its
+Nx is. The ratio's sigma is then 10 % x sqrt(1/N + 1/(25 N)) for N replica units and 25 N LNA
+units. Three attempts were measured with a bench that holds both collectors at VCC, drives BIAS
+from a voltage, returns LNA_E through 0.15 ohm, and compares the LNA current with 25 times the
+replica's at 10 uA and 200 uA in the replica. Each used 30 fixed-seed samples at the typical
+corner, on the schematic, in a configuration kept outside signoff/.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Reason
+     - Mean
+     - Sigma
+     - Mean and 3 sigma
+     - Worst sample
+   * - N = 1, as drawn
+     - the record of the design as it stands
+     - +3.65 %
+     - 10.13 %
+     - +34.0 % and -26.7 %
+     - +21.3 %
+   * - N = 4, 4 replica and 100 LNA units, each a separate instance
+     - more independent draws are the only lever that the model leaves
+     - +0.14 %
+     - 4.46 %
+     - +13.5 % and -13.2 %
+     - +10.4 %
+   * - N = 1 with Nx = 4 on every unit
+     - a larger emitter is the usual way to improve matching, and tests whether the draw
+       ignores Nx
+     - +3.64 %
+     - 10.11 %
+     - +34.0 % and -26.7 %
+     - +21.3 %
+
+With N = 4 the summed replica current is still set by the DAC, so the shared R_BR and R_ER keep
+their values. The measured sigmas follow 10.2 %/sqrt(N) within the 13 % uncertainty of a
+30-sample estimate, and Nx changes nothing, as the model says. The 10 uA point sets the figure,
+because at 200 uA the 38 mV of base-current drop in R_F and R_BL degenerates the array and the
+spread falls to about 0.6 times. Meeting 6 % at mean plus 3 sigma needs N of 26 or more, that is
+650 LNA units carrying 7.7 uA each at full scale, far below the current density at which an
+npn13G2 serves as an LNA device. The core stays at N = 1, and the row is
+listed in ``signoff/pending`` with the best figure, 13.5 % at N = 4.

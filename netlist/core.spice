@@ -1,9 +1,11 @@
 * Servo core: replica, LNA array and base resistors
-.subckt core BIAS TAP RBASE VCOL LNA_B LNA_C LNA_E GND
+.subckt core BIAS TAP RBASE VCOL LNA_B LNA_C LNA_E GND emitter_ohm=0.15
 
 * replica, one unit of the 1:25 pair
 XQR VCOL RBASE REPE GND npn13G2 Nx=1          $ same unit as the LNA, carries I_LNA/25
-XRER REPE GND GND rsil w=4u l=0.86u            $ 3.75 ohm, 25 times the LNA emitter path of 0.15 ohm
+* Match R_ER to 25 times the LNA's emitter-path resistance. The kit's rsil at 4 um width gives
+* 2.25 ohm of heads and 1.741 ohm per um of length, so emitter_ohm from 0.125 to 1 ohm is drawable.
+XRER REPE GND GND rsil w=4u l={(25*emitter_ohm-2.25)/1.741*1e-6}     $ 3.75 ohm for the 0.15 ohm of the test load
 
 * LNA array
 * Separate instances, not m copies, so that each unit gets its own area draw under mismatch.
@@ -90,9 +92,4 @@ XRBB24 RB24A RB24 GND rppd w=1u l=9.5u
 XRBF25 RB24 RB25A GND rppd w=1u l=1.8u
 XRBB25 RB25A RBASE GND rppd w=1u l=9.5u
 
-* wire loads
-CWCOL VCOL GND 20f          $ replica collector to the OTA and limiter
-CWB LNA_B GND 60f           $ base bus across 25 units
-CWC LNA_C GND 60f           $ collector bus across 25 units
-CWBIAS BIAS GND 30f         $ OTA output into the core
 .ends core

@@ -2,70 +2,92 @@
 
 .subckt limiter VDD VCC GND DACOUT VCOL VBP HOLD
 
-* Series device and gate bias
-XLIMIT DACOUT GATE VCOL GND sg13_hv_nmos w=400u l=1u ng=40 as=79p ad=76p ps=435.8u pd=415.2u $ 0.5 uA/um at 200 uA, few mV of drop once the replica conducts
-XDIODE GATE GATE OFFSET GND sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ tracks the limiter's V_GS
-XGATEBIAS GATE VBP VDD VDD sg13_hv_pmos w=0.4u l=6u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ 0.1 uA, charges C_GATE slowly for the soft start
-XOFFSETBIAS OFFSETFEED VBP VDD VDD sg13_hv_pmos w=4u l=3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA into ROFFSET
-XROFFSET OFFSET VCC GND rppd w=0.5u l=236u $ 123 kohm, OFFSET 0.25 V above VCC
-XCGATE GATE GND cap_cmim w=32u l=32u $ 1.5 pF, 70 mV/us soft start from 0.1 uA
+* Series device and gate top
+XLIMIT DACOUT GATE VCOL GND sg13_hv_nmos w=400u l=1u ng=40 as=79p ad=76p ps=435.8u pd=415.2u $ 0.5 uA/um at 200 uA, about 20 mV of drop once the replica conducts
+XTRACK GATE GATE VCC GND sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.25 uA/sq at 1 uA, 0.16 V over the limiter's need at every corner
+XCGATE GATE GND cap_cmim w=81.6u l=81.6u $ 10 pF, 0.1 V/us from the 1 uA feed, a decade of limiter current a microsecond
+CWGATE GATE GND 20f
 
-* Keep VCC out of the VDD well
-* With VDD below VCC the offset PMOS drain would forward-bias into its well through ROFFSET,
-* so an NMOS gated from VDD sits between them.
-XOFFSETGUARD OFFSETFEED VDD OFFSET GND sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ off while VDD is below VCC
+* Gate feed, 1 uA running and 10 uA while precharging
+* The feed is switched on the NMOS side of a PMOS mirror. The mirror diode always carries
+* 1 uA, so that no NMOS drain on FG rises past VDD less a PMOS threshold.
+XFEEDREF FG FG VDD VDD sg13_hv_pmos w=6u l=3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ wide, 10 uA within the headroom at 2.7 V
+XFEED FEEDTOP FG VDD VDD sg13_hv_pmos w=6u l=3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 1:1 with XFEEDREF
+XFEEDCASC GATE GND FEEDTOP FEEDTOP sg13_hv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ own well, keeps the feed drain a V_SG above a grounded gate
+XFEEDSINK FG NBIAS GND GND sg13_hv_nmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA running feed
 
-* Fast precharge of the gate
-XFEEDSWITCH FEEDTOP FEEDON VDD VDD sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch only
-XFEED GATE VBP FEEDTOP VDD sg13_hv_pmos w=8u l=3u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 12 uA, 8 V/us into C_GATE
-XFEEDPULLUP FEEDON VBP VDD VDD sg13_hv_pmos w=0.4u l=3u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ 0.2 uA, weak against the pull-down
-XFEEDPULLDOWN FEEDON CONDUCT VCC GND sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum size, beats the 0.2 uA pull-up
-XSENSE CONDUCT GATE VCC GND sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ at 1/10 of the limiter width, trips as the limiter starts to conduct
-XSENSEREF CONDUCT VBP VDD VDD sg13_hv_pmos w=0.4u l=3u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ 0.2 uA threshold current
+* Precharge until the gate passes PREREF
+XPRECHARGE FG PREREF PRETAIL GND sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ weak inversion, steers within 0.2 V
+XPREDONE VCC GATE PRETAIL GND sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ same as XPRECHARGE, draws from VCC once done
+XPRETAIL PRETAIL NBIAS GND GND sg13_hv_nmos w=18u l=3u ng=1 as=6.12p ad=6.12p ps=36.68u pd=36.68u $ 9 uA
 
-* Collector clamp through the gate
-XCLAMPIN GATE VCOL TAIL GND sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ pulls the gate down once VCOL passes OFFSET
-XCLAMPREF VCC OFFSET TAIL GND sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matched to XCLAMPIN
-XCLAMPOFF CONDUCT VCOL TAIL GND sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ holds off the precharge while clamping
-XCLAMPTAIL TAIL NBIAS GND GND sg13_hv_nmos w=8u l=3u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 4 uA, pulls the gate down at 2.7 V/us
+* Hold the gate off
+XGATEOFF GATE HOLD GND GND sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ takes the 10 uA precharge
+
+* Collector clamp
+* XCLAMPSTOP blocks the paths from VCC through the clamp and pause pairs into the grounded gate
+* while held, when XRCOL keeps the collector at VCC.
+* XRCOL carries no current while the servo holds VCOL at VCC. With the replica off, the gate loop
+* holds VCOL 0.1 to 0.2 V higher and XRCOL then loads it with 0.4 to 0.8 uA, so the limiter never
+* runs starved and the loop stays damped at any load.
+XCLAMPREF VCC OFFSET TAIL GND sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ weak inversion at 3 uA, so the offset steers the tail fully
+XCLAMPIN CLAMPDRAIN VCOL TAIL GND sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ matched to XCLAMPREF
+XCLAMPSTOP GATE GATE CLAMPDRAIN GND sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ wide, low drop
+XCLAMPTAIL TAIL NBIAS GND GND sg13_hv_nmos w=6u l=3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 3 uA
+XRCOL VCOL VCC GND rppd w=0.5u l=481u $ 250 kohm
+
+* Pause the gate ramp while the servo lags
+* From 50 mV over VCC the pair takes the 1 uA feed, all of it by about 0.1 V, so the gate waits
+* while the limiter passes little more than the servo has taken up. The ramp then goes on at the
+* pace that the servo follows.
+XPAUSEREF VCC PAUSEREF PAUSETAIL GND sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ weak inversion at 1 uA
+XPAUSEIN CLAMPDRAIN VCOL PAUSETAIL GND sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ matched to XPAUSEREF
+XPAUSETAIL PAUSETAIL NBIAS GND GND sg13_hv_nmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA, no more than the feed, so it stops the gate but never pulls it down
+
+* Clamp and pause references above VCC
+* The guard is gated from VCC, so it opens only once the feed drain stands a V_SG above VCC and
+* keeps VCC out of the VDD well while VDD is below VCC.
+XOFFSETFEED OFFSETTOP VBP VDD VDD sg13_hv_pmos w=4u l=3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA
+XOFFSETGUARD OFFSET VCC OFFSETTOP OFFSETTOP sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ own well, wide for 0.4 V of feed headroom at 2.7 V
+XROFFSET OFFSET PAUSEREF GND rppd w=0.5u l=188u $ 98 kohm, OFFSET 0.25 V above VCC
+XRPAUSE PAUSEREF VCC GND rppd w=0.5u l=48u $ 25 kohm, PAUSEREF 50 mV above VCC
+
+* Precharge reference, the gate top less 0.5 V
+* A copy of XTRACK stands on a node 0.5 V below VCC, so the precharge ends at the same distance
+* below the gate top at every corner, just short of the limiter's onset.
+XPREFEED PREREF VBP VDD VDD sg13_hv_pmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA
+XPREDIODE PREREF PREREF BELOWVCC GND sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as XTRACK
+XRBELOW VCC BELOWVCC GND rppd w=0.5u l=481u $ 250 kohm, 0.5 V at 2 uA drawn from VCC
+XBELOWSINK BELOWVCC NBIAS GND GND sg13_hv_nmos w=6u l=3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 3 uA, the diode's 1 uA and 2 uA through XRBELOW
 
 * NMOS bias
 XNBIASFEED NBIAS VBP VDD VDD sg13_hv_pmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA
-XNBIAS NBIAS NBIAS GND GND sg13_hv_nmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA diode for the NMOS sinks, long for matching
+XNBIAS NBIAS NBIAS GND GND sg13_hv_nmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long for matching
 
 * Headroom replica of the OTA input stack
-XTAIL STACK VBP VDD VDD sg13_hv_pmos w=4u l=3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA, same density as the OTA tail
-XRMARGIN STACK HEAD GND rppd w=0.5u l=360u $ 187 kohm, 0.37 V of margin over the OTA stack
-XPAIR READY VCC HEAD HEAD sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ stands for the OTA input device
-
-* Keep READY near VCC + V_GS so that no hv pair sees full VDD
-XREADYCLAMP READY READY VCC GND sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum size, carries only the 2 uA stack current
+XTAIL STACK VBP VDD VDD sg13_hv_pmos w=6u l=3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 3 uA, same density as the OTA tail
+XRMARGIN STACK HEAD GND rppd w=0.5u l=100u $ 52 kohm, 0.16 V of margin over the OTA stack
+XPAIR READY VCC HEAD HEAD sg13_hv_pmos w=24u l=2u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u $ same density as the OTA input device
+XREADYCLAMP READY READY VCC GND sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ READY stays near VCC + V_GS
 
 * Threshold sink with hysteresis
-XSINK READY NBIAS GND GND sg13_hv_nmos w=2.8u l=3u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u $ 1.4 uA, READY rises once the stack passes 70% of its current
+XSINK READY NBIAS GND GND sg13_hv_nmos w=3u l=3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 1.5 uA once released
 XHYSTSWITCH READY HOLD HYST GND sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch only
-XHYSTSINK HYST NBIAS GND GND sg13_hv_nmos w=0.6u l=3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 0.3 uA more sink while held, for hysteresis
-
-* Collector rail check
-XVCCFEED VCCTOP VBP VDD VDD sg13_hv_pmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.5 uA
-XVCCCASC VCCLOW GND VCCTOP VCCTOP sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode
-XVCCSENSE VCCLOW VCC GND GND sg13_hv_nmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, sinks 0.5 uA only with VCC near its level
-XVCCBLOCK READY VCCLOW GND GND sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds READY low while VCC is missing
+XHYSTSINK HYST NBIAS GND GND sg13_hv_nmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA more while held, release at 83% of the stack current
 
 * Hold output
-XHOLDFEED HOLDTOP VBP VDD VDD sg13_hv_pmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.5 uA pull-up
-XHOLDCASC HOLD GND HOLDTOP HOLDTOP sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same size as XHOLDFEED
-XHOLDPULL HOLD READY GND GND sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ strong against the 0.5 uA pull-up
-
-* Hold switches
-XGATEOFF GATE HOLD GND GND sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ strong against the 0.1 uA gate feed
-XCOLTIE VCOL HOLD VCC GND sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ VCOL to VCC while held
-
-* Keep VCOL tied while the gate precharges, so that the charge coupled through the limiter's overlap capacitance goes to VCC
-XCOLTIEPRE VCOL CONDUCT VCC GND sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same as XCOLTIE
-
-* Wire loads
-CWGATE GATE GND 20f
+* HOLD is clamped by three diodes rather than pulled to VDD, and the cascode keeps the feed
+* drain away from ground when HOLD is low.
+XHOLDFEED HOLDTOP VBP VDD VDD sg13_hv_pmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA
+XHOLDCASC HOLD GND HOLDTOP HOLDTOP sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ own well
+XHOLDTOP HOLD HOLD HOLDMID GND sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clamp
+XHOLDMID HOLDMID HOLDMID HOLDLOW GND sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clamp
+XHOLDLOW HOLDLOW HOLDLOW GND GND sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clamp
+XRELEASE HOLD READY RELEASE GND sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ strong against the 1 uA feed
+XVCCSENSE RELEASE VCC GND GND sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long, sinks the 1 uA feed only with VCC above about 1 V
 CWHOLD HOLD GND 50f
+
+* DAC current to ground while held
+XDUMP DACOUT HOLD GND GND sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 200 uA at about 0.1 V
 
 .ends limiter

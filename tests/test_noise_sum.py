@@ -10,11 +10,14 @@ SPEC = importlib.util.spec_from_file_location("noise_sum", ROOT / "bench" / "noi
 noise_sum = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(noise_sum)
 
-KNOWN = (ROOT / "tests" / "cases" / "noise_code_known.txt").read_text()
+CASES = ROOT / "tests" / "cases"
+KNOWN = (CASES / "noise_code_known.txt").read_text()
+SCHEMATIC_CORE = (CASES / "core_cells_schematic.spice").read_text()
+LNA = noise_sum.lna_units(SCHEMATIC_CORE)
 
 
 def test_known_answer_sums_bias_devices_in_power():
-    result = noise_sum.summarise(noise_sum.parse_densities(KNOWN))
+    result = noise_sum.summarise(noise_sum.parse_densities(KNOWN), LNA)
     # R_BL 0.3 nV and one OTA device 0.4 nV make 0.5 nV; the LNA unit and source are left out
     assert result["bias"] == pytest.approx(0.5e-9, rel=1e-6)
     assert result["total"] == pytest.approx(2.291288e-9, rel=1e-6)
@@ -33,16 +36,40 @@ def test_components_are_not_counted_twice():
 
 
 def test_lna_units_and_load_are_excluded():
-    assert not noise_sum.is_bias_device("q.xservo.xcore.xql7.qnpn13g2")
-    assert not noise_sum.is_bias_device("r.xload.xcin.r1")
-    assert not noise_sum.is_bias_device("rsource")
-    assert noise_sum.is_bias_device("q.xservo.xcore.xqr.qnpn13g2")
-    assert noise_sum.is_bias_device("n.xservo.xdac.xsrc5.nsg13_hv_pmos")
+    assert not noise_sum.is_bias_device("q.xservo.xcore.xql1.qnpn13g2", LNA)
+    assert not noise_sum.is_bias_device("r.xload.xcin.r1", LNA)
+    assert not noise_sum.is_bias_device("rsource", LNA)
+    assert noise_sum.is_bias_device("q.xservo.xcore.xqr.qnpn13g2", LNA)
+    assert noise_sum.is_bias_device("n.xservo.xdac.xsrc5.nsg13_hv_pmos", LNA)
+
+
+def test_lna_units_found_by_collector_in_schematic():
+    # the npn in another subcircuit does not count, nor does the replica
+    assert LNA == {"xql1"}
+
+
+def test_lna_units_found_by_collector_after_extraction():
+    lna = noise_sum.lna_units((CASES / "core_cells_extracted.spice").read_text())
+    assert lna == {"x66", "x67"}
+    assert not noise_sum.is_bias_device("q.xservo.xcore.x66.qnpn13g2", lna)
+    assert noise_sum.is_bias_device("q.xservo.xcore.xqr.qnpn13g2", lna)
+    assert noise_sum.is_bias_device("n.xservo.xcore.x42.nr1", lna)
+
+
+def test_core_without_lna_units_fails():
+    text = SCHEMATIC_CORE.replace("XQL1 LNA_C", "XQL1 OTHER")
+    with pytest.raises(ValueError, match="no npn13G2"):
+        noise_sum.lna_units(text)
+
+
+def test_garbled_npn_line_fails():
+    with pytest.raises(ValueError, match="too few nodes"):
+        noise_sum.lna_units(SCHEMATIC_CORE.replace("XQL1 LNA_C LNA_B LNA_E GND npn13G2", "XQL1 LNA_C npn13G2"))
 
 
 def test_incomplete_device_list_shows_in_the_check():
     text = KNOWN.replace("onoise_rsource = 2.000000e-09\n", "")
-    result = noise_sum.summarise(noise_sum.parse_densities(text))
+    result = noise_sum.summarise(noise_sum.parse_densities(text), LNA)
     assert result["check_pct"] > 100
 
 
@@ -56,6 +83,7 @@ def write_codes(folder, code0, code63):
 @pytest.mark.parametrize("code0, code63, worst", [(3e-10, 1.2e-9, 1.2e-9), (1.2e-9, 3e-10, 1.2e-9)])
 def test_worst_code_in_either_order(tmp_path, capsys, code0, code63, worst):
     write_codes(tmp_path, code0, code63)
+    (tmp_path / "cells.spice").write_text(SCHEMATIC_CORE)
     noise_sum.main(tmp_path)
     output = capsys.readouterr().out
     figures = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
@@ -75,5 +103,11 @@ def test_missing_total_fails():
 
 
 def test_missing_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        noise_sum.main(tmp_path)
+
+
+def test_missing_noise_file_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text(SCHEMATIC_CORE)
     with pytest.raises(FileNotFoundError):
         noise_sum.main(tmp_path)

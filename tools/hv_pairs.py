@@ -14,6 +14,7 @@ from pathlib import Path
 HV_CELLS = ("sg13_hv_nmos", "sg13_hv_pmos")
 ROOT_CELLS = ("servo_bias", "servo_analog")
 TERMINALS = ("drain", "gate", "source", "bulk")
+RATED_V = 3.3
 
 
 def logical_lines(text):
@@ -134,11 +135,15 @@ def unique_pairs(devices, gate_only=False):
     return pairs
 
 
-def measure_block(pairs, figure):
+def measure_block(pairs, figure, report=False):
     """Control lines that keep the largest voltage over the pairs in figure."""
     lines = [f"let {figure} = 0\n", f"set {figure}_pair = \"none\"\n"]
     for (one, other), label in sorted(pairs.items()):
         lines.append(f"let hv_pair = vecmax(abs({voltage(one)} - {voltage(other)}))\n")
+        if report:
+            lines.append(f"if hv_pair > {RATED_V}\n")
+            lines.append(f"  echo \"above {RATED_V} V: {label} at $&hv_pair V\"\n")
+            lines.append("end\n")
         lines.append(f"if hv_pair > {figure}\n")
         lines.append(f"  let {figure} = hv_pair\n")
         lines.append(f"  set {figure}_pair = \"{label}\"\n")
@@ -168,7 +173,7 @@ def write_includes(deck, netlists, save_path, measure_path):
 
     gate_pairs = unique_pairs(devices, gate_only=True)
     measure_lines = [header, f"* largest voltage over {len(pairs)} terminal pairs\n"]
-    measure_lines += measure_block(pairs, "hv_max")
+    measure_lines += measure_block(pairs, "hv_max", report=True)
     measure_lines.append(f"* largest voltage over the {len(gate_pairs)} pairs across gate oxide\n")
     measure_lines += measure_block(gate_pairs, "hv_gate_max")
     Path(measure_path).write_text("".join(measure_lines))

@@ -32,10 +32,10 @@ XLOW low_vdd low_vcc_ip 0 ireflow low_d0 low_d1 low_d2 low_d3 low_d4 low_d5 low_
 XLOWLOAD low_b low_c low_e low_vcc low_rfin 0 lna_load
 VRFLOW low_rfin 0 0
 
-* code 63 with VDD up and VCC rising last, from 5 us in 1 us
+* code 63 with VDD up and VCC held at 0 for 20 us, then rising in 1 us
 VSUPPLYLATE late_supply_source 0 {vdd}
 RSUPPLYLATE late_supply_source late_vdd 0.5
-VCOLLECTORLATE late_vcc 0 pwl(0 0 5u 0 6u {vcc})
+VCOLLECTORLATE late_vcc 0 pwl(0 0 20u 0 21u {vcc})
 RLATED0 vddd late_d0 1k
 RLATED1 vddd late_d1 1k
 RLATED2 vddd late_d2 1k
@@ -55,26 +55,26 @@ VRFLATE late_rfin 0 0
 .control
 save v(low_vdd) v(low_vcc) i(vsenselow) i(v.xlowload.vsense) v(xlow.vcol)
 save v(late_vcc) v(xlate.vcol) v(xlate.hold) v(late_b) i(v.xlateload.vsense)
-.include bench/hv/ramp_order_save.inc
-tran 20n 30u
+.include bench/hv/order_save.inc
+tran 20n 45u
 
 * VCC current into the IP while VDD is below VCC, at code 0
 let below = v(low_vdd) lt v(low_vcc)
 let icc_low = vecmax(i(vsenselow) * below)
-meas tran current_low avg i(v.xlowload.vsense) from = 28u to = 30u
+meas tran current_low avg i(v.xlowload.vsense) from = 43u to = 45u
 let icc_in_ua = icc_low * 1e6
 let error_low = 100 * abs(current_low / 250e-6 - 1)
 
 * LNA current and collector with VCC rising last, at code 63
-meas tran ilna_peak max i(v.xlateload.vsense) from = 5u to = 30u
+meas tran ilna_peak max i(v.xlateload.vsense) from = 20u to = 45u
 meas tran vcol_peak max v(xlate.vcol)
-meas tran current_late avg i(v.xlateload.vsense) from = 28u to = 30u
+meas tran current_late avg i(v.xlateload.vsense) from = 43u to = 45u
 let ilna_peak_ma = ilna_peak * 1e3
 let error_late = 100 * abs(current_late / 5e-3 - 1)
 
 
 * largest voltage across any hv device pair
-.include bench/hv/ramp_order_pairs.inc
+.include bench/hv/order_pairs.inc
 echo "icc_in_below_vcc_ua = $&icc_in_ua"
 echo "error_code0_pct = $&error_low"
 echo "ilna_peak_late_ma = $&ilna_peak_ma"

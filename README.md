@@ -61,37 +61,37 @@ drain is never left without a path.
 
 ## Results
 
-Every figure below comes from the schematic at the typical corner (tt, VDD 3.3 V, 27 C) with
-the test load of the plan (L_E 0.1 nH and 0.15 ohm, L_C 4 nH and 6 ohm, 10 pF to a 50 ohm
-source and to a 50 ohm load). Each was made by `signoff sim signoff/servo.toml BENCH --corner tt`
-with the bench named in the table. The slow and fast corners, mismatch and the extracted core
-are not shown here, and signoff/pending lists what is still open.
+The figures below come from `signoff sim signoff/servo.toml BENCH --corner CORNER` with the
+bench named in the table. The drawn core is simulated from its extracted netlist (capacitance
+only) and every other block from its schematic. Every bench loads the IP with the test load (L_E
+0.1 nH and 0.15 ohm, L_C 4 nH and 6 ohm, 10 pF to a 50 ohm source and to a 50 ohm load). The
+corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, passives and HBT wcs) and fast (ff, 3.6 V,
+125 C, bcs). Mismatch figures come from `signoff run` and are in doc/failures.rst.
 
-| Figure | Value | Limit | Bench |
-|---|---|---|---|
-| Current error, worst of 64 codes | 0.33 % | 6 % | dc |
-| Smallest step between codes | 0.99 LSB | above 0 | dc |
-| Current change over 2.7 to 3.6 V | 0.02 % | 1 % | supply |
-| Current drift over -40 to 125 C | 0.76 % | 3 % | drift |
-| Phase margin, codes 0 and 63 | 58.2 deg | 50 deg | loop |
-| Crossover at codes 0 and 63 | 1.05 and 1.13 MHz | | loop |
-| Bias noise at LNA_B, 600 MHz | 0.140 nV/rtHz | 0.3 nV/rtHz | noise |
-| Collector peak, 10 us supply ramp | 1.419 V | 1.5 V | ramp |
-| LNA current peak during the ramp, code 63 | 5.12 mA | | ramp |
-| Current error after the ramp | 0.33 % | 6 % | ramp |
-| Collector peak with VCC rising last | 1.43 V | 1.5 V | ramp_order |
-| Whole circuit: current error at codes 8, 56, 8 and 63 | 0.33 % | 6 % | step |
-| Whole circuit: settling after 8 to 56 and 56 to 8 | 2.90 us | 5 us | step |
-| Whole circuit: supply current at code 63 | 296 uA | 550 uA | step |
-| Whole circuit: collector and DAC output peaks after reset | 1.24 V and 1.69 V | | step |
-| Largest voltage across an hv device pair, whole circuit | 3.30 V | | step |
-| Lower line of a switch pair during a code ramp, up and down | 6.4 % and 8.5 % of VDDD | | drivers |
+| Figure | tt | slow | fast | Limit | Bench |
+|---|---|---|---|---|---|
+| Current error, worst of 64 codes | 0.32 % | 0.58 % | 0.15 % | 6 % | dc |
+| Smallest step between codes | 0.994 LSB | 0.991 LSB | 0.996 LSB | above 0 | dc |
+| Current change over 2.7 to 3.6 V | 0.022 % | 0.023 % | 0.020 % | 1 % | supply |
+| Current drift over -40 to 125 C | 0.75 % | 0.59 % | 0.90 % | 3 % | drift |
+| Phase margin, worst of codes 0 and 63 | 58.7 deg | 62.0 deg | 54.2 deg | 50 deg | loop |
+| Crossover at codes 0 and 63 | 1.03, 1.12 MHz | 0.99, 1.04 MHz | 1.01, 1.19 MHz | | loop |
+| Bias noise at LNA_B, 600 MHz | 0.140 nV/rtHz | 0.116 nV/rtHz | 0.172 nV/rtHz | 0.3 nV/rtHz | noise |
+| Collector peak, 10 us supply ramp | 1.320 V | 1.324 V | 1.340 V | 1.5 V | ramp |
+| Current error after the ramp | 0.33 % | 0.58 % | 0.16 % | 6 % | ramp |
+| Whole circuit: error at codes 8, 56, 8 and 63 | 0.33 % | 0.58 % | 0.16 % | 6 % | step |
+| Whole circuit: settling, 8 to 56 and back | 2.87 us | 3.33 us | 2.61 us | 5 us | step |
+| Whole circuit: supply current at code 63 | 300 uA | 300 uA | 301 uA | 550 uA (tt) | step |
+| Largest voltage across an hv device pair, whole circuit | 2.68 V | 2.69 V | 3.13 V | 3.3 V | step |
+| Largest voltage across an hv device pair, VCC held off 20 us | 3.296 V | 2.70 V | 3.59 V | 3.3 V | order |
+| Lower line of a switch pair during code ramps, worst direction | | 7.6 % of VDDD | 4.5 % of VDDD | 10 % | drivers |
 
-The step run co-simulates the logic and took about 6 minutes of CPU. The largest voltage across
-an hv device pair equals VDD at this corner, on the limiter's precharge pull-down (drain to bulk)
-and on the gate of its offset guard. At the slow and fast corners the operating-point benches
-find no operating point yet, and at the fast corner the limiter does not release the DAC
-current. signoff/pending lists these items with their reasons.
+The step run co-simulates the logic and takes about 8 minutes of CPU at each corner. With VCC
+held off and VDD at 3.6 V the start-up hold keeps the OTA output low, which leaves 3.59 V across
+the OTA's output PMOS, over the 3.3 V rating. The accuracy row with mismatch is out of reach
+with the kit's HBT mismatch model (doc/failures.rst). The emitter-path sensitivity is in
+doc/emitter_path.rst and the crossings of the ranges in doc/crossings.rst. signoff/pending lists
+every open item with its reason.
 
 ## Using it
 
@@ -105,12 +105,14 @@ Run the whole circuit at typical, with the synthesised logic co-simulated:
 
     make step
 
-Run the tests as CI does (logic built from source, generated includes compared, the project's
-own tests, then the whole sign-off):
+Run the tests as CI does (logic and core layout built from source, generated includes compared,
+the project's own tests, then the whole sign-off of the drawn core and of the IP):
 
-    make check && signoff run signoff/servo.toml
+    make check
+    signoff run signoff/core.toml
+    signoff run signoff/servo.toml
 
-.ci/run installs what CI needs, runs these two commands and prints signoff/pending.
+.ci/run installs what CI needs, runs these three commands and prints signoff/pending.
 
 ## Documents
 

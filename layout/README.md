@@ -1,0 +1,98 @@
+# Servo core layout
+
+The drawn core holds the replica, the 25 LNA units, the rppd base feed and R_ER of
+netlist/core.spice. It is written by layout/core.py with klayout.db, from the kit's fixed
+npn13G2 cell and the SG13_dev rppd and rsil PCells, with hand-placed wires and vias. The block
+measures 63.4 x 70.8 um to the outer edge of its guard ring.
+
+![Core layout](../doc/core_layout.png)
+
+## Building
+
+You build the GDS and the picture from the project's root with the kit's Python, which has the
+klayout module:
+
+    $PYTHON_EXE layout/core.py build/layout/core.gds
+    $PYTHON_EXE layout/core_png.py build/layout/core.gds doc/core_layout.png
+
+Both take their paths as arguments, and these are also the defaults. PDK_ROOT defaults to
+/opt/pdk. Then you check the block:
+
+    signoff run signoff/core.toml -j 2
+
+`signoff extract signoff/core.toml core` writes build/extracted/core.spice in a few seconds,
+which is the quickest check after an edit.
+
+## Transistor array
+
+The 35 npn13G2 cells abut in 7 columns and 5 rows, at the cell's own pitch of 6.7 x 7.11 um.
+The map below has the top row first.
+
+| Row | Units |
+|---|---|
+| 5 | D L L D L L D |
+| 4 | L L L L L L L |
+| 3 | D L L R L L D |
+| 2 | D L L L L L D |
+| 1 | D L L L L L D |
+
+R is the replica (XQR), L an LNA unit and D a dummy. The map is mirrored about the replica's
+column, and the LNA units' row offsets from the replica sum to zero, so the 25 units have
+their centroid on the replica. The nine dummies have collector, base and emitter shorted to
+their ring, and LVS drops them.
+
+Each cell's substrate ring is contacted and framed in Metal1, and the frames join into one
+grid that is tied to the guard ring. Each row has collector, emitter and base tracks on
+Metal3. Columns 2, 3, 5 and 6 carry Metal4 straps that join the tracks to the LNA_C bus
+(Metal3) and the LNA_E bus (Metal4) above the array, and to the LNA_B bus (Metal3) below it.
+The replica's column is kept free of LNA straps. Its collector leaves north on Metal5 as VCOL,
+its emitter west on Metal5 to R_ER, and its base south on Metal4 to the end of R_BR.
+
+| Net | Bus | Straps | Row tracks |
+|---|---|---|---|
+| LNA_C | Metal3, 4 um | 4 on Metal4, 1.7 um | Metal3, 1.15 um |
+| LNA_E | Metal4, 4 um | 4 on Metal4, 2 um | Metal3, 1.6 um |
+| LNA_B | Metal3, 1 um | 4 on Metal4, 0.8 um | Metal3, 1.15 um |
+
+## Resistors
+
+The rppd block below the array has 28 columns at a 2 um pitch. Each column has an R_F
+segment (1 x 1.8 um) in the lower row and an R_BL segment (1 x 9.5 um) above it, joined on
+Metal1. Column 14 is the LNA feed, R_F from BIAS to TAP and R_BL from TAP to LNA_B. The other
+25 pairs, 12 on its left and 13 on its right, are chained in series on Metal2 into R_BR, from
+BIAS to RBASE, so that R_BR and the LNA feed share one gradient. The end columns are dummies with both heads
+tied to GND. R_ER (rsil, 4 x 0.86 um) stands upright west of the replica's row.
+
+## Ports
+
+| Port | Layer | Place |
+|---|---|---|
+| BIAS | Metal3 | Bus under the rppd block |
+| TAP | Metal3 | West edge, between the rppd rows |
+| RBASE | Metal3 | Above the rppd block, east end |
+| VCOL | Metal5 | North edge, over the replica's column |
+| LNA_B | Metal3 | Bus under the array |
+| LNA_C | Metal3 | Bus over the array |
+| LNA_E | Metal4 | Bus over the LNA_C bus |
+| GND | Metal1 | Guard ring |
+
+## Checks
+
+signoff/core.toml runs the kit's DRC deck, LVS against netlist/core.spice, capacitance
+extraction, and the row replica_ratio from bench/core_ratio.spice. That bench holds both
+collectors at VCC, returns LNA_E through 0.15 ohm, sweeps BIAS, and prints the LNA current
+against 25 times the replica's at 10 and 200 uA in the replica.
+
+| Check | Result |
+|---|---|
+| DRC | no violation |
+| LVS | 79 devices and 8 ports match |
+| Wiring capacitance | 300.1 fF |
+| replica_ratio at tt, slow and fast | 0.001, 0.250 and 0.309 % |
+
+The extraction carries capacitance only, so the resistance of the VCOL, REPE and bus wiring
+is not simulated. The wire-load estimates that netlist/core.spice once carried are left out,
+since the extracted netlist has the drawn wiring.
+
+The planted fault tests/faults/replica_base_via_left_out.patch drops the Via3 cuts between
+the replica's base track and the RBASE strap. LVS catches it.

@@ -171,8 +171,9 @@ extracted (capacitance only) and every other block as schematic, unless a row sa
      - A rising-edge register and a falling-edge copy of each bit. The dump gate is their AND and
        the output gate their NOR, so the turning-on line moves at the rising edge and the other
        line half a cycle later, in both directions.
-     - ``drivers`` from code 0 to 63 and back prints the lower line of each pair and the peak of
-       each common node (see the corner figures in doc/failures.rst). ``step`` at slow.
+     - ``drivers`` from code 0 to 63 and back prints the lower line of each pair, which stays
+       under 3.3, 2.6 and 4.5 % of VDDD at tt, slow and fast, and the peak of each common node
+       (1.73, 1.65 and 1.82 V). ``step`` at slow.
    * - C4
      - Limiter at the fast corner passes only a few uA after release.
      - high

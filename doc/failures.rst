@@ -192,6 +192,11 @@ line that turns the other switch off moves at the next falling edge, 25 ns later
 directions. The ``drivers`` bench shows the lower line of each pair at every time point of a ramp
 from code 0 to 63 and back.
 
+The first drivers had one output stage for every bit. At the fast corner the charge that the 32
+switches of bit 5 couple back into a low line lifted it to 11 % of VDDD. The output stages now
+grow with the switch count (4 times wider for bits 4 and 5, twice for bit 3), and the lower line
+stays under 4.5 % of VDDD at fast and at every crossing.
+
 Replica-to-LNA ratio under mismatch
 -----------------------------------
 

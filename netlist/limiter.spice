@@ -8,21 +8,21 @@ XTRACK GATE GATE VCC GND sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XCGATE GATE GND cap_cmim w=81.6u l=81.6u $ 10 pF, 0.1 V/us from the 1 uA feed, a decade of limiter current a microsecond
 CWGATE GATE GND 20f
 
-* Gate feed, 1 uA running and 10 uA while precharging
+* Gate feed, 1 uA running and 20 uA while precharging
 * The feed is switched on the NMOS side of a PMOS mirror. The mirror diode always carries
 * 1 uA, so that no NMOS drain on FG rises past VDD less a PMOS threshold.
-XFEEDREF FG FG VDD VDD sg13_hv_pmos w=6u l=3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ wide, 10 uA within the headroom at 2.7 V
-XFEED FEEDTOP FG VDD VDD sg13_hv_pmos w=6u l=3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 1:1 with XFEEDREF
+XFEEDREF FG FG VDD VDD sg13_hv_pmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ wide, 20 uA within the headroom at 2.7 V
+XFEED FEEDTOP FG VDD VDD sg13_hv_pmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 1:1 with XFEEDREF
 XFEEDCASC GATE GND FEEDTOP FEEDTOP sg13_hv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ own well, keeps the feed drain a V_SG above a grounded gate
 XFEEDSINK FG NBIAS GND GND sg13_hv_nmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA running feed
 
 * Precharge until the gate passes PREREF
 XPRECHARGE FG PREREF PRETAIL GND sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ weak inversion, steers within 0.2 V
 XPREDONE VCC GATE PRETAIL GND sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ same as XPRECHARGE, draws from VCC once done
-XPRETAIL PRETAIL NBIAS GND GND sg13_hv_nmos w=18u l=3u ng=1 as=6.12p ad=6.12p ps=36.68u pd=36.68u $ 9 uA
+XPRETAIL PRETAIL NBIAS GND GND sg13_hv_nmos w=38u l=3u ng=1 as=12.92p ad=12.92p ps=76.68u pd=76.68u $ 19 uA, the gate to PREREF in 1 us
 
 * Hold the gate off
-XGATEOFF GATE HOLD GND GND sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ takes the 10 uA precharge
+XGATEOFF GATE HOLD GND GND sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ takes the 20 uA precharge
 
 * Collector clamp
 * XCLAMPSTOP blocks the paths from VCC through the clamp and pause pairs into the grounded gate
@@ -36,28 +36,28 @@ XCLAMPSTOP GATE GATE CLAMPDRAIN GND sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p
 XCLAMPTAIL TAIL NBIAS GND GND sg13_hv_nmos w=6u l=3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 3 uA
 XRCOL VCOL VCC GND rppd w=0.5u l=481u $ 250 kohm
 
-* Pause the gate ramp while the servo lags
-* From 50 mV over VCC the pair takes the 1 uA feed, all of it by about 0.1 V, so the gate waits
-* while the limiter passes little more than the servo has taken up. The ramp then goes on at the
-* pace that the servo follows.
-XPAUSEREF VCC PAUSEREF PAUSETAIL GND sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ weak inversion at 1 uA
+* Hold back the gate ramp while the servo lags
+* With VCOL 60 mV over VCC the pair takes the whole 1 uA feed, and above that it pulls the gate
+* down gently, so the limiter passes little more than the servo has taken up and the ramp goes on
+* at the pace that the servo follows. At VCOL = VCC it takes no more than a third of the feed.
+XPAUSEREF VCC PAUSEREF PAUSETAIL GND sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ weak inversion at 2 uA
 XPAUSEIN CLAMPDRAIN VCOL PAUSETAIL GND sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ matched to XPAUSEREF
-XPAUSETAIL PAUSETAIL NBIAS GND GND sg13_hv_nmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA, no more than the feed, so it stops the gate but never pulls it down
+XPAUSETAIL PAUSETAIL NBIAS GND GND sg13_hv_nmos w=4u l=3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA, twice the feed
 
 * Clamp and pause references above VCC
 * The guard is gated from VCC, so it opens only once the feed drain stands a V_SG above VCC and
 * keeps VCC out of the VDD well while VDD is below VCC.
 XOFFSETFEED OFFSETTOP VBP VDD VDD sg13_hv_pmos w=4u l=3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA
 XOFFSETGUARD OFFSET VCC OFFSETTOP OFFSETTOP sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ own well, wide for 0.4 V of feed headroom at 2.7 V
-XROFFSET OFFSET PAUSEREF GND rppd w=0.5u l=188u $ 98 kohm, OFFSET 0.25 V above VCC
-XRPAUSE PAUSEREF VCC GND rppd w=0.5u l=48u $ 25 kohm, PAUSEREF 50 mV above VCC
+XROFFSET OFFSET PAUSEREF GND rppd w=0.5u l=183u $ 95 kohm, OFFSET 0.25 V above VCC
+XRPAUSE PAUSEREF VCC GND rppd w=0.5u l=58u $ 30 kohm, PAUSEREF 60 mV above VCC
 
-* Precharge reference, the gate top less 0.5 V
-* A copy of XTRACK stands on a node 0.5 V below VCC, so the precharge ends at the same distance
-* below the gate top at every corner, just short of the limiter's onset.
+* Precharge reference, just short of the limiter's onset
+* A diode at the density of the limiter at 10 uA stands on a node 0.15 V below VCC, so the
+* precharge ends where the limiter would pass 30 to 300 nA at every corner.
 XPREFEED PREREF VBP VDD VDD sg13_hv_pmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA
-XPREDIODE PREREF PREREF BELOWVCC GND sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as XTRACK
-XRBELOW VCC BELOWVCC GND rppd w=0.5u l=481u $ 250 kohm, 0.5 V at 2 uA drawn from VCC
+XPREDIODE PREREF PREREF BELOWVCC GND sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ 25 nA/um at 1 uA
+XRBELOW VCC BELOWVCC GND rppd w=0.5u l=144u $ 75 kohm, 0.15 V at 2 uA drawn from VCC
 XBELOWSINK BELOWVCC NBIAS GND GND sg13_hv_nmos w=6u l=3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 3 uA, the diode's 1 uA and 2 uA through XRBELOW
 
 * NMOS bias

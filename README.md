@@ -84,7 +84,7 @@ corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, passives and HBT wcs) and 
 | Whole circuit: supply current at code 63 | 300 uA | 300 uA | 301 uA | 550 uA (tt) | step |
 | Largest voltage across an hv device pair, whole circuit | 2.68 V | 2.69 V | 3.13 V | 3.3 V | step |
 | Largest voltage across an hv device pair, VCC held off 20 us | 3.296 V | 2.70 V | 3.59 V | 3.3 V | order |
-| Lower line of a switch pair during code ramps, worst direction | | 7.6 % of VDDD | 4.5 % of VDDD | 10 % | drivers |
+| Lower line of a switch pair during code ramps, worst direction | 3.3 % of VDDD | 2.6 % of VDDD | 4.5 % of VDDD | 10 % | drivers |
 
 The step run co-simulates the logic and takes about 8 minutes of CPU at each corner. With VCC
 held off and VDD at 3.6 V the start-up hold keeps the OTA output low, which leaves 3.59 V across

@@ -17,8 +17,8 @@ XFEEDCASC GATE GND FEEDTOP FEEDTOP sg13_hv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p
 XFEEDSINK FG NBIAS GND GND sg13_hv_nmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA running feed
 
 * Precharge until the gate passes PREREF
-XPRECHARGE FG PREREF PRETAIL GND sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ weak inversion, steers within 0.2 V
-XPREDONE VCC GATE PRETAIL GND sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ same as XPRECHARGE, draws from VCC once done
+XPRECHARGE FG PREREF PRETAIL GND sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ wide, so that 19 uA still steers within 0.2 V
+XPREDONE VCC GATE PRETAIL GND sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ same as XPRECHARGE, draws from VCC once done
 XPRETAIL PRETAIL NBIAS GND GND sg13_hv_nmos w=38u l=3u ng=1 as=12.92p ad=12.92p ps=76.68u pd=76.68u $ 19 uA, the gate to PREREF in 1 us
 
 * Hold the gate off
@@ -32,25 +32,25 @@ XGATEOFF GATE HOLD GND GND sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68
 * runs starved and the loop stays damped at any load.
 XCLAMPREF VCC OFFSET TAIL GND sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ weak inversion at 3 uA, so the offset steers the tail fully
 XCLAMPIN CLAMPDRAIN VCOL TAIL GND sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ matched to XCLAMPREF
-XCLAMPSTOP GATE GATE CLAMPDRAIN GND sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ wide, low drop
+XCLAMPSTOP GATE GATE CLAMPDRAIN GND sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ as wide as XCLAMPIN, low drop
 XCLAMPTAIL TAIL NBIAS GND GND sg13_hv_nmos w=6u l=3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 3 uA
 XRCOL VCOL VCC GND rppd w=0.5u l=481u $ 250 kohm
 
 * Hold back the gate ramp while the servo lags
-* With VCOL 60 mV over VCC the pair takes the whole 1 uA feed, and above that it pulls the gate
+* With VCOL 75 mV over VCC the pair takes the whole 1 uA feed, and above that it pulls the gate
 * down gently, so the limiter passes little more than the servo has taken up and the ramp goes on
-* at the pace that the servo follows. At VCOL = VCC it takes no more than a third of the feed.
-XPAUSEREF VCC PAUSEREF PAUSETAIL GND sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ weak inversion at 2 uA
+* at the pace that the servo follows. At VCOL = VCC it takes no more than 0.4 uA of the feed.
+XPAUSEREF VCC PAUSEREF PAUSETAIL GND sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ weak inversion at 3 uA
 XPAUSEIN CLAMPDRAIN VCOL PAUSETAIL GND sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ matched to XPAUSEREF
-XPAUSETAIL PAUSETAIL NBIAS GND GND sg13_hv_nmos w=4u l=3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA, twice the feed
+XPAUSETAIL PAUSETAIL NBIAS GND GND sg13_hv_nmos w=6u l=3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 3 uA, beats the feed and what the precharge still passes
 
 * Clamp and pause references above VCC
 * The guard is gated from VCC, so it opens only once the feed drain stands a V_SG above VCC and
 * keeps VCC out of the VDD well while VDD is below VCC.
 XOFFSETFEED OFFSETTOP VBP VDD VDD sg13_hv_pmos w=4u l=3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA
 XOFFSETGUARD OFFSET VCC OFFSETTOP OFFSETTOP sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ own well, wide for 0.4 V of feed headroom at 2.7 V
-XROFFSET OFFSET PAUSEREF GND rppd w=0.5u l=183u $ 95 kohm, OFFSET 0.25 V above VCC
-XRPAUSE PAUSEREF VCC GND rppd w=0.5u l=58u $ 30 kohm, PAUSEREF 60 mV above VCC
+XROFFSET OFFSET PAUSEREF GND rppd w=0.5u l=168u $ 87.5 kohm, OFFSET 0.25 V above VCC
+XRPAUSE PAUSEREF VCC GND rppd w=0.5u l=72u $ 37.5 kohm, PAUSEREF 75 mV above VCC
 
 * Precharge reference, just short of the limiter's onset
 * A diode at the density of the limiter at 10 uA stands on a node 0.15 V below VCC, so the

@@ -55,11 +55,11 @@ First review
        at VDD.
      - medium
      - No level shifters. Switch gates swing 0 to VDDD and the dump returns to ground.
-     - ``step``, ``ramp`` and ``ramp_order`` print hv_max_v, the largest voltage across any
+     - ``step``, ``ramp`` and ``order`` print hv_max_v, the largest voltage across any
        pair of terminals of any sg13_hv device, and hv_gate_max_v, the largest across gate
-       oxide, with the device that sets each (includes written by ``tools/hv_pairs.py``). At
-       typical both equal VDD, 3.30 V, on the limiter's precharge pull-down and offset guard, so
-       the fast corner at 3.6 V will pass 3.3 V there. That case is open in ``signoff/pending``.
+       oxide, with the device that sets each (includes written by ``tools/hv_pairs.py``), and rows
+       of the project's own hold them at 3.3 V. With the rebuilt limiter the whole-circuit run
+       stays at or under 3.13 V at every corner (C7 gives the held state that does not).
    * - F6
      - Noise at code 63. Summing every core device counts the LNA's own base shot noise.
      - low
@@ -105,7 +105,7 @@ Second review
      - The dump returns to ground, so the DAC has no path to VCC. An NMOS gated from VDD
        separates the limiter's offset resistor, which returns to VCC, from the drain of its PMOS
        feed.
-     - ``ramp_order`` at code 0 prints the VCC current into the IP while VDD is below VCC
+     - ``order`` (then named ``ramp_order``) at code 0 prints the VCC current into the IP while VDD is below VCC
        (6.8 uA at typical). A dc sweep of VDD accounts for it as replica collector current and
        current through the limiter's clamp pair to ground.
        Before the guard it was 7.8 uA, with 4.2 uA through the offset PMOS drain at VDD = 0.
@@ -131,7 +131,8 @@ Second review
      - high
      - The limiter's hold also checks VCC, and the OTA output is held low with it, so the
        servo starts softly only once VCC is present.
-     - ``ramp_order`` with VCC rising from 5 us in 1 us at code 63 prints the peak LNA
+     - ``order`` (then named ``ramp_order``, with VCC rising from 5 us in 1 us; now held at 0
+       for 20 us) at code 63 prints the peak LNA
        current and the collector peak (5.12 mA and 1.43 V at typical).
 
 Third review: the first circuit at every corner

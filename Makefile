@@ -11,7 +11,7 @@ NETLISTS := netlist/servo_bias.spice netlist/dac.spice netlist/limiter.spice net
 HV_DECKS := step ramp order
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic layout layout-png hv hv-check test check step crossings emitter-sweep signoff pending clean
+.PHONY: all logic layout layout-png hv hv-check test check step crossings emitter-sweep model-records datasheet signoff pending clean
 
 all: logic layout
 
@@ -73,6 +73,22 @@ crossings: logic layout
 # LNA emitter-path resistance sweep at typical, outside CI
 emitter-sweep: logic layout
 	signoff sim signoff/servo.toml emitter_sweep --corner tt --schematic --out $(BUILD)/emitter_sweep
+
+# model records at every corner, outside CI
+model-records:
+	for corner in tt slow fast; do \
+	  signoff sim signoff/servo.toml model --corner $$corner --out $(BUILD)/model/$$corner || exit 1; \
+	done
+	$(PYTHON) model/records.py --out $(BUILD)/model \
+	  $(foreach corner,tt slow fast,$(BUILD)/model/$(corner)/spec/model/$(corner)/servo_parameters.json)
+
+# runs and plots of the datasheet, outside CI
+datasheet: logic layout model-records
+	signoff sim signoff/servo.toml dc --corner tt,slow,fast --samples 0 --out $(BUILD)/datasheet/dc
+	signoff sim signoff/servo.toml step --corner tt --out $(BUILD)/datasheet/step
+	signoff sim signoff/servo.toml loop --corner tt --out $(BUILD)/datasheet/loop
+	signoff sim signoff/servo.toml emitter_sweep --corner tt --schematic --out $(BUILD)/datasheet/emitter_sweep
+	$(PYTHON) doc/plots.py --runs $(BUILD)/datasheet --records $(BUILD)/model --out doc
 
 # full sign-off of every configuration
 signoff:

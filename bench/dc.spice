@@ -72,6 +72,11 @@ let e63 = error[63]
 * collector against VCC at code 63, which is the OTA's input offset
 let offset = 1000 * (v(xservo.vcol) - v(vcc))
 let offset63 = offset[63]
+* keep the curve for the datasheet plots
+set wr_singlescale
+set wr_vecnames
+wrdata dc_codes.txt current error
+
 echo "ilna_code0_ma = $&i0"
 echo "ilna_code32_ma = $&i32"
 echo "ilna_code63_ma = $&i63"

@@ -67,6 +67,9 @@ let fc = crossover / 1e6
 let pm = 180 + phase_at
 set fc0 = "$&fc"
 set pm0 = "$&pm"
+set wr_singlescale
+set wr_vecnames
+wrdata loop_code0.txt loop_db loop_phase
 
 * code 63: inject a voltage in series with the probe
 alter vselect dc = 1
@@ -96,6 +99,7 @@ let fc = crossover / 1e6
 let pm = 180 + phase_at
 set fc63 = "$&fc"
 set pm63 = "$&pm"
+wrdata loop_code63.txt loop_db loop_phase
 
 * worst code
 let pm_min = $pm0

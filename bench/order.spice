@@ -32,8 +32,10 @@ XLOW low_vdd low_vcc_ip 0 ireflow low_d0 low_d1 low_d2 low_d3 low_d4 low_d5 low_
 XLOWLOAD low_b low_c low_e low_vcc low_rfin 0 lna_load
 VRFLOW low_rfin 0 0
 
-* code 63 with VDD up and VCC held at 0 for 20 us, then rising in 1 us
-VSUPPLYLATE late_supply_source 0 {vdd}
+* code 63 with VDD up within the first microsecond and VCC held at 0 for 20 us, then rising in 1 us
+* VDD starts from 0, as in the step bench, so the run begins from a dead circuit and needs no
+* operating point of the held state.
+VSUPPLYLATE late_supply_source 0 pwl(0 0 1u {vdd})
 RSUPPLYLATE late_supply_source late_vdd 0.5
 VCOLLECTORLATE late_vcc 0 pwl(0 0 20u 0 21u {vcc})
 RLATED0 vddd late_d0 1k
@@ -51,6 +53,9 @@ RLATEDB5 0 late_db5 1k
 XLATE late_vdd late_vcc 0 ireflate late_d0 late_d1 late_d2 late_d3 late_d4 late_d5 late_db0 late_db1 late_db2 late_db3 late_db4 late_db5 late_b late_c late_e servo_analog
 XLATELOAD late_b late_c late_e late_vcc late_rfin 0 lna_load
 VRFLATE late_rfin 0 0
+
+* Tie every node to ground through 1 Tohm, as in the operating-point benches
+.option rshunt=1e12
 
 .control
 save v(low_vdd) v(low_vcc) i(vsenselow) i(v.xlowload.vsense) v(xlow.vcol)

@@ -41,6 +41,11 @@ save v(xservo.xanalog.vcol) v(xservo.xanalog.dacout) v(lna_b) i(v.xload.vsense) 
 .include bench/hv/step_save.inc
 tran 20n 37u
 
+* keep the LNA current for the datasheet plots
+set wr_singlescale
+set wr_vecnames
+wrdata step_current.txt i(v.xload.vsense)
+
 * settled currents at the end of each code
 meas tran settled8 avg i(v.xload.vsense) from = 18.5u to = 19u
 meas tran settled56 avg i(v.xload.vsense) from = 24.5u to = 25u

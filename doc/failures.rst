@@ -245,3 +245,45 @@ spread falls to about 0.6 times. Meeting 6 % at mean plus 3 sigma needs N of 26 
 650 LNA units carrying 7.7 uA each at full scale, far below the current density at which an
 npn13G2 serves as an LNA device. The core stays at N = 1, and the row is
 listed in ``signoff/pending`` with the best figure, 13.5 % at N = 4.
+
+Held OTA output and DAC output near ground at 3.6 V
+---------------------------------------------------
+
+With VCC held at 0 for 20 us at the fast corner (VDD 3.6 V, code 63), ``order`` printed 3.59 V
+from drain to source across the OTA's output PMOS M6 and 3.49 V from drain to well across the
+DAC's offset cascode, over the 3.3 V rating of sg13_hv devices. ``make crossings`` showed M6 at
+3.48 V in the supply ramp at the slow corner at 3.6 V and 3.41 V at ff with wcs passives.
+
+Cause: the hold grounded the OTA output through MH1, and M2, its gate preset to twice the current
+density of M6, pulled the same way. The limiter's dump held DACOUT at 0.1 V. After a late VCC the
+OTA also pulled its output to ground by itself for about a microsecond, because the replica
+collector still lagged VCC through its 250 kohm return when the hold ended (debug copy of
+``order`` at fast: 0.08 V at 21.5 us).
+
+First attempt: MH1 returned through 8 kohm, to hold the output at 0.5 V on the M6 current. M2
+still sank more than M6 and pinned the output at 34 mV, and ``order`` at slow then failed to start
+within 22 us of VCC (98 % error at the end of the run).
+
+Second attempt: an M6 cascode alone, with the old hold. The hv figures were met, but ``order`` at
+slow still ended 98.8 % low, because the output waited at ground and had to integrate up from
+there after the late VCC.
+
+Fix: M6 has a cascode (M6C in its own well, biased like the DAC's cascodes), which takes the rest
+of VDD whatever the output does. The hold closes the second stage on itself instead of grounding
+it, so the output waits at the V_GS of M2 at the M6 current and leaves the hold without a step.
+While held, the limiter's dump is tied as a diode, which keeps DACOUT at 0.56 V or more. ``order``
+then prints 2.75, 2.67 and 3.19 V at tt, slow and fast, and its late-VCC current ends within
+0.32, 0.58 and 0.15 % of code 63. ``step`` at slow reaches its code-0 current 8 us after VDD
+instead of 11 us.
+
+A first form of the dump put a diode under the dump switch's source. Once released, the node
+between them floated on sub-femtoampere leakage, and the step run's first 22 us took 300 s of
+CPU at typical instead of 129 s. With the dump switch itself tied as a diode while held, and its
+gate held at ground by a 1 uA sink once released, the same run took 153 s. The late instance of
+``order`` now ramps VDD in its first microsecond, because the operating point of the held state
+with VDD already up failed at typical with either form.
+
+The ``ota_block`` bench, whose collector is an ideal current source, finds no operating point for
+its open-loop sweep at ss with bcs passives with either change (gmin and source stepping fail,
+and the transient operating point lands off the servo's point). The whole servo's ``loop`` at the
+same crossing converges and prints 58.4 degrees.

@@ -88,6 +88,11 @@ XVCCSENSE RELEASE VCC GND GND sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4
 CWHOLD HOLD GND 50f
 
 * DAC current to ground while held
-XDUMP DACOUT HOLD GND GND sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 200 uA at about 0.1 V
+* While held, XDUMPTIE makes XDUMP a diode, which keeps DACOUT 0.56 V or more above ground at
+* any code, so the DAC's output cascodes see no more than 3.3 V from drain to well with VDD at
+* 3.6 V. Once released, XDUMPOFF holds the gate at ground, so no node is left floating.
+XDUMP DACOUT DUMPGATE GND GND sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ 0.56 V at 10 uA and 125 C, 1.1 V at 200 uA and -40 C
+XDUMPTIE DACOUT HOLD DUMPGATE GND sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch only
+XDUMPOFF DUMPGATE NBIAS GND GND sg13_hv_nmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA, weak against the tie
 
 .ends limiter

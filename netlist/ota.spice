@@ -25,7 +25,16 @@ CGATE GATE GND 15f $ return from far end of RB
 
 * Second stage
 XM2 OUT STAGE1 GND GND sg13_hv_nmos w=100u l=1u ng=10 as=22p ad=19p ps=124.4u pd=103.8u $ g_m2 near 0.8 mS
-XM6 OUT VBP VDD VDD sg13_hv_pmos w=120u l=3u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u $ 60 uA from VBP
+XM6 SOURCE6 VBP VDD VDD sg13_hv_pmos w=120u l=3u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u $ 60 uA from VBP
+XM6C OUT CASC SOURCE6 SOURCE6 sg13_hv_pmos w=120u l=1u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u $ own well, takes the rest of VDD when OUT is low
+
+* Cascode bias for M6
+* M6C keeps M6 below 3.3 V from drain to source whatever OUT does, in the hold and while the
+* servo pulls OUT down after VCC arrives late. The diode sets M6 to the drop of a DAC source.
+XCASFEED CASCN VBP VDD VDD sg13_hv_pmos w=4u l=3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA
+XCASN CASCN CASCN GND GND sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 uA sink mirror
+XCASM CASC CASCN GND GND sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCASD CASC CASC VDD VDD sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak, 0.6 to 0.8 V across M6
 
 * Miller compensation
 XRZ STAGE1 ZERO GND rppd w=1u l=120u $ 31 kohm, PI zero near 300 kHz
@@ -33,15 +42,10 @@ XCC ZERO OUT cap_cmim w=109.5u l=109.5u $ 18 pF, w_I near 1e6 per second
 CSTAGE1 STAGE1 GND 20f $ route to M2 and RZ
 COUT OUT GND 100f $ bottom plate of CC and route
 
-* Hold switches
-* MH2 sets STAGE1 to a level at which M2 sinks twice the M6 current, not to ground. OUT then
-* stays low on release and rises only as the input stage integrates. From a grounded STAGE1,
-* OUT followed STAGE1 up through C_c and overshot the code-0 base level by 0.1 V.
-XMH1 OUT HOLD GND GND sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ OUT under 15 mV against M6
-XMH2 STAGE1 HOLD PREBIAS GND sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, on a high-impedance node
-
-* Release level for STAGE1
-XPREFEED PREBIAS VBP VDD VDD sg13_hv_pmos w=12u l=3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 6 uA
-XPREDIODE PREBIAS PREBIAS GND GND sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ twice the current density of M2 at 60 uA
+* Hold switch
+* While held, MH2 closes the second stage on itself, so OUT waits at the V_GS of M2 at the M6
+* current (0.56 V at the fast corner, 0.79 V at the slow one) instead of at ground. STAGE1 is
+* then already where M2 balances M6 when the hold ends, so OUT leaves the hold without a step.
+XMH2 STAGE1 HOLD OUT GND sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, on a high-impedance node
 
 .ends ota

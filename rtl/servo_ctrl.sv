@@ -14,16 +14,23 @@ module servo_ctrl (
     logic [5:0] fall;
     logic [5:0] next;
     logic       busy;
-    logic       enable;
     logic       gated_clk;
 
     // gate the clock once the code is reached
     assign busy = (code != target) || (rise != target) || (fall != rise);
 
+    // The flow takes the kit's clock-gating cell, which it times as a gate. Co-simulation keeps
+    // the same latch and AND in plain logic, because the cell's Liberty gives Yosys no function.
+`ifdef KIT_CLOCK_GATE
+    sg13g2_lgcp_1 clock_gate (.CLK(clk), .GATE(busy), .GCLK(gated_clk));
+`else
+    logic enable;
+
     always_latch
         if (!clk) enable = busy;
 
     assign gated_clk = clk & enable;
+`endif
 
     // sample the target code
     always_ff @(posedge gated_clk or negedge rst_n)

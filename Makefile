@@ -11,7 +11,7 @@ NETLISTS := netlist/servo_bias.spice netlist/dac.spice netlist/limiter.spice net
 HV_DECKS := step ramp order
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic layout layout-png hv hv-check test check step crossings emitter-sweep model-records datasheet signoff pending clean
+.PHONY: all logic layout layout-png hv hv-check test check step crossings emitter-sweep model-records datasheet datasheet-table signoff pending clean
 
 all: logic layout
 
@@ -89,6 +89,11 @@ datasheet: logic layout model-records
 	signoff sim signoff/servo.toml loop --corner tt --out $(BUILD)/datasheet/loop
 	signoff sim signoff/servo.toml emitter_sweep --corner tt --schematic --out $(BUILD)/datasheet/emitter_sweep
 	$(PYTHON) doc/plots.py --runs $(BUILD)/datasheet --records $(BUILD)/model --out doc
+
+# specification table of the datasheet from the last full sign-off run
+datasheet-table:
+	$(PYTHON) tools/datasheet_table.py signoff/servo.limits.toml $(BUILD)/signoff/servo/spec/values.csv \
+	  doc/datasheet_table.rst
 
 # full sign-off of every configuration
 signoff:

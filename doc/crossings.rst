@@ -6,14 +6,21 @@ below take each block's shortest bench, and the supply ramp of the whole IP, to 
 that those corners leave out: the slow corner at 3.6 V, the fast corner at 2.7 V, the MOS at one
 extreme with the passives and HBT at the other, and the skewed MOS corners at 125 C. They come
 from the schematic (the core extracted) and were made by ``make crossings``, which runs
-``tools/crossings.sh`` with the corners of ``crossings/servo_crossings.toml``. The drivers were
-run again after their output stages were resized, and the table gives those runs.
+``tools/crossings.sh`` with the corners of ``crossings/servo_crossings.toml``, on the design with
+the cascoded OTA output and the diode-tied DAC dump.
 
-Every block works at every crossing. The DAC, OTA and limiter keep their function, and the IP
-starts after the supply ramp within 1.2 % of its code with the collector under 1.34 V. The one
-row missed is the project's own hv stress at 3.6 V: during the ramp at the slow corner at 3.6 V
-and at ff with wcs passives, a pair reaches 3.49 and 3.41 V, as in the held state of the
-``order`` bench at fast, which ``signoff/pending`` lists.
+The DAC, limiter and drivers keep their function at every crossing, and the IP starts after the
+supply ramp within 1.2 % of its code with the collector at 1.32 V or less. No terminal pair of an
+sg13_hv device passes 2.97 V in the ramp at any crossing, so the project's own 3.3 V rows hold
+there too.
+
+The ``ota_block`` bench finds no operating point for its open-loop sweep at ss MOS with bcs
+passives and HBT. Gmin and source stepping fail there, and the transient operating point ends
+away from the servo's point, so the gain, zero and pole in that line are not the OTA's. The OTA's
+release in the same run recovers in 2.17 us, and the whole servo's ``loop`` bench at the same
+crossing (``signoff sim crossings/servo_crossings.toml loop --corner ss_bcs``) converges and
+prints 58.4 degrees of phase margin, so the failure is the bench's, whose collector is an ideal
+current source. signoff/pending lists it.
 
 ``dac_block``
 -------------
@@ -70,40 +77,40 @@ and at ff with wcs passives, a pair reaches 3.49 and 3.41 V, as in the held stat
      - recovery us
 
    * - slow, 3.6 V
-     - 79.4
+     - 79.3
      - 247
-     - 7.79
-     - 2.92
+     - 7.77
+     - 2.78
 
    * - fast, 2.7 V
      - 75.5
      - 363
-     - 6.99
-     - 1.97
+     - 6.98
+     - 1.82
 
    * - ss MOS, bcs passives and HBT
-     - 81
-     - 371
-     - 8.83
-     - 2.28
+     - -38.9
+     - 14.1
+     - 44.8
+     - 2.17
 
    * - ff MOS, wcs passives and HBT
      - 68.5
      - 244
      - 5.92
-     - 3.39
+     - 3.32
 
    * - sf, 125 C
      - 73
      - 295
      - 6.51
-     - 2.85
+     - 2.81
 
    * - fs, 125 C
      - 72.8
      - 294
      - 6.52
-     - 2.86
+     - 2.82
 
 
 ``limiter_block``
@@ -118,34 +125,34 @@ and at ff with wcs passives, a pair reaches 3.49 and 3.41 V, as in the held stat
      - collector peak V
 
    * - slow, 3.6 V
-     - 2.41
+     - 2.42
      - 203
-     - 1.33
+     - 1.27
 
    * - fast, 2.7 V
-     - 2.13
+     - 2.15
      - 202
-     - 1.34
-
-   * - ss MOS, bcs passives and HBT
-     - 2.37
-     - 201
      - 1.31
 
+   * - ss MOS, bcs passives and HBT
+     - 2.38
+     - 201
+     - 1.27
+
    * - ff MOS, wcs passives and HBT
-     - 2.17
+     - 2.19
      - 204
-     - 1.33
+     - 1.3
 
    * - sf, 125 C
-     - 2.18
+     - 2.21
      - 203
-     - 1.34
+     - 1.31
 
    * - fs, 125 C
-     - 2.23
+     - 2.25
      - 203
-     - 1.33
+     - 1.31
 
 
 ``drivers``
@@ -162,32 +169,32 @@ and at ff with wcs passives, a pair reaches 3.49 and 3.41 V, as in the held stat
    * - slow, 3.6 V
      - 2.44
      - 2.64
-     - 1.65
+     - 1.66
 
    * - fast, 2.7 V
      - 3.71
-     - 4.37
-     - 1.78
+     - 4.34
+     - 2.29
 
    * - ss MOS, bcs passives and HBT
-     - 2.41
-     - 2.58
-     - 1.63
+     - 2.4
+     - 2.57
+     - 1.64
 
    * - ff MOS, wcs passives and HBT
-     - 3.77
-     - 4.51
-     - 2.31
+     - 3.78
+     - 4.46
+     - 2.54
 
    * - sf, 125 C
      - 3.44
-     - 3.71
-     - 1.78
+     - 3.67
+     - 2.41
 
    * - fs, 125 C
      - 2.89
-     - 3.57
-     - 1.78
+     - 3.54
+     - 2.41
 
 
 ``ramp``
@@ -202,32 +209,32 @@ and at ff with wcs passives, a pair reaches 3.49 and 3.41 V, as in the held stat
      - hv pair V
 
    * - slow, 3.6 V
-     - 1.33
+     - 1.32
      - 0.556
-     - 3.48
+     - 2.75
 
    * - fast, 2.7 V
-     - 1.34
-     - 0.178
-     - 2.61
+     - 1.31
+     - 0.177
+     - 2.51
 
    * - ss MOS, bcs passives and HBT
-     - 1.31
+     - 1.3
      - 1.13
-     - 2.65
+     - 2.43
 
    * - ff MOS, wcs passives and HBT
-     - 1.33
-     - 0.092
-     - 3.41
+     - 1.3
+     - 0.0948
+     - 2.97
 
    * - sf, 125 C
-     - 1.33
-     - 0.0349
-     - 3.11
+     - 1.31
+     - 0.0331
+     - 2.65
 
    * - fs, 125 C
-     - 1.33
-     - 0.0632
-     - 3.13
+     - 1.31
+     - 0.0612
+     - 2.63
 

@@ -125,10 +125,20 @@ Python model with a transistor-level run at the same corner. Every bench loads t
 test load: the core's 25 LNA units as a common-emitter stage with L_E of 0.1 nH and 0.15 ohm, L_C
 of 4 nH and 6 ohm, and 10 pF to a 50 ohm source and to a 50 ohm load.
 
+The values come from a full local ``signoff run signoff/servo.toml`` of this design, and
+``make datasheet-table`` writes the table from its spec/values.csv. signoff calls every
+transistor-level row "schematic" because the DAC, OTA, limiter and drivers come from their
+schematics, and the table names the extracted core beside them.
+
 .. include:: datasheet_table.rst
 
 The row accuracy_mismatch is unmet and out of reach with the kit's npn13G2 mismatch model, which
-draws each instance's area with a 10 % sigma whatever its size. The replica-to-LNA ratio alone then
+draws each instance's area with a 10 % sigma whatever its size. The whole circuit gives 29.5, 28.9
+and 31.0 % at mean plus 3 sigma at tt, slow and fast, with 23.6, 23.0 and 24.2 % in the worst
+sample and a smallest step of 0.79 LSB (30 fixed-seed samples a corner in a full local
+``signoff run``, extracted core). Sample 24 at tt and at slow gives no value, because ngspice stops
+at a dummy unit of the drawn core (doc/failures.rst), so those corners count 29 samples and the
+table above shows no value for the row. The replica-to-LNA ratio alone then
 spreads by 34 % at mean plus 3 sigma with one replica unit, and by 13.5 % with four replica units
 and 100 LNA units, the best figure of three recorded attempts (doc/failures.rst). Meeting 6 % would
 need 26 replica units and 650 LNA units. The model's record over 200 samples at each corner gives
@@ -155,7 +165,7 @@ Step response
 LNA current for the code step from 8 to 56 and back at typical, with the logic co-simulated
 (``step`` bench, extracted core). The logic steps the code one LSB a clock, so the full-scale
 step of 63 codes takes 3.15 us of ramp, and the 48-code step 2.4 us. The current stays within
-1 % of its final value from 2.9 us after the code changes at typical, 3.4 us at slow and 2.6 us at
+1 % of its final value from 2.9 us after the code changes at typical, 3.4 us at slow and 2.7 us at
 fast.
 
 Loop gain
@@ -214,7 +224,7 @@ While RST_N is low the DAC sits at code 0.
 3. The loop then follows each code change by one LSB a clock.
 
 When VCC arrives late, the hold lasts as long as VCC is missing, with no terminal pair of any
-high-voltage device above 3.3 V even at VDD of 3.6 V (``order`` bench: 2.72, 2.67 and 3.19 V at
+high-voltage device above 3.3 V even at VDD of 3.6 V (``order`` bench: 2.75, 2.67 and 3.19 V at
 tt, slow and fast). After VCC arrives the current at code 63 is within 0.6 % of its value at
 every corner 22 us later, and the replica collector peaks at 1.31 V or less.
 

@@ -59,7 +59,7 @@ First review
        pair of terminals of any sg13_hv device, and hv_gate_max_v, the largest across gate
        oxide, with the device that sets each (includes written by ``tools/hv_pairs.py``), and rows
        of the project's own hold them at 3.3 V. With the rebuilt limiter the whole-circuit run
-       stays at or under 3.13 V at every corner (C7 gives the held state that does not).
+       stays at or under 2.97 V at every corner, and the held state of C7 at or under 3.19 V.
    * - F6
      - Noise at code 63. Summing every core device counts the LNA's own base shot noise.
      - low
@@ -199,11 +199,12 @@ extracted (capacitance only) and every other block as schematic, unless a row sa
    * - C7
      - Hold line pulled to VDD puts 3.6 V on hold-switch gates with VCC late.
      - medium
-     - HOLD is clamped by diodes rather than pulled to VDD.
+     - HOLD is clamped by diodes rather than pulled to VDD. The OTA's output PMOS has a
+       cascode, the hold closes the OTA's second stage on itself instead of grounding its output,
+       and the DAC dump is tied as a diode while held, so DACOUT stays 0.56 V or more above ground.
      - ``order`` (VCC held at 0 for 20 us) and ``step`` and ``ramp`` print hv_max_v and
-       hv_gate_max_v, with rows of the project's own at 3.3 V. The held state at fast still puts
-       3.59 V across the OTA's output PMOS and 3.49 V across a DAC cascode's drain junction, so
-       hv_stress_order stays listed in ``signoff/pending``.
+       hv_gate_max_v, with rows of the project's own at 3.3 V: 2.75, 2.67 and 3.19 V in ``order``
+       at tt, slow and fast, and 2.97 V or less in ``ramp`` at every crossing.
    * - C8
      - An LNA emitter path other than 0.15 ohm.
      - medium

@@ -287,3 +287,26 @@ The ``ota_block`` bench, whose collector is an ideal current source, finds no op
 its open-loop sweep at ss with bcs passives with either change (gmin and source stepping fail,
 and the transient operating point lands off the servo's point). The whole servo's ``loop`` at the
 same crossing converges and prints 58.4 degrees.
+
+Slow dc runs and mismatch sample 24
+-----------------------------------
+
+In a full local ``signoff run signoff/servo.toml`` a dc run took 8 s at tt and at fast but 319 to
+1008 s at slow, so the 31 slow runs set the length of CI. ngspice's Newton iteration fails at
+every point of the code sweep at the slow corner and each point is rescued by dynamic gmin
+stepping. Scratch copies of the slow run over four codes showed the same with the HBTs'
+self-heating off, with rshunt at 1e10, with gmin at 1e-15 or 1e-10, with vntol at 1e-5, with
+reltol at 1e-3 and with itl2 at 1000. It happens at -20 and -40 C and not at 0 or 27 C, and it
+happens as well for a step of 0.1 in the code source that changes no switch gate, so it is not
+the size of the step. With gminsteps at 3 or 20 the same four codes ended at a different
+solution (10.5 % error against 0.29 %), so the default stepping is kept. The cause is not found.
+
+In the same run, mismatch sample 24 gave no value at tt and at slow. At tt no operating point was
+found for the first code, and at slow the sweep stopped at code 35, both times naming x57, a dummy
+unit of the drawn core with all four terminals grounded. A scratch copy of the tt run converged in
+a plain ``op`` but not at the first point of the sweep, and the transient fallback with a 10 us
+supply ramp landed on a wrong state (100 % error). Netlists that add or remove devices draw other
+mismatch values for the same seed, so they cannot show whether a change of the circuit would cure
+it. The two runs are listed under accuracy_mismatch in signoff/pending. The slow corner's sample 13,
+which lost the servo in the CI run of ef854c1, gave 7.67 % and a smallest step of 0.90 LSB with
+the present circuit.

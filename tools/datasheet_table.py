@@ -55,7 +55,12 @@ def source(row, netlists):
         return "model against transistors"
     if row["name"] in LOGIC_ROWS:
         return "logic (Icarus, OpenROAD)"
-    return ", ".join(sorted(set(netlists))) or "not run"
+    if not netlists:
+        return "no value"
+
+    # signoff says schematic when any block comes from its schematic, and the core is always extracted
+    names = {"schematic": "extracted core, other blocks schematic"}
+    return ", ".join(sorted({names.get(netlist, netlist) for netlist in netlists}))
 
 
 def number(value):
@@ -88,7 +93,7 @@ def table(limits_path, values_path):
         for corner in CORNERS:
             found = values.get((row["name"], corner))
             if found is None:
-                cells.append("not run" if corner in row.get("corners", CORNERS) else "")
+                cells.append("no value" if corner in row.get("corners", CORNERS) else "")
                 continue
             # a statistic may give a value at each side, and the one nearer the limit counts
             value, netlist = min(found, key=lambda pair: margin(row, pair[0]))

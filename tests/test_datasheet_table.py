@@ -1,0 +1,62 @@
+"""Datasheet specification table"""
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+
+import datasheet_table  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def rows_of(text):
+    """Cells of each table row, the header first."""
+    rows = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if stripped.startswith("* - "):
+            rows.append([stripped[4:]])
+        elif stripped.startswith("- ") and rows:
+            rows[-1].append(stripped[2:])
+    return rows
+
+
+def test_margins_for_a_maximum_and_a_minimum():
+    assert datasheet_table.margin({"max": 6}, 0.58) == pytest.approx(5.42)
+    assert datasheet_table.margin({"min": 50}, 54.6) == pytest.approx(4.6)
+    assert datasheet_table.margin({"max": 6}, 7) == pytest.approx(-1)
+
+
+def test_table_picks_the_least_margin_in_either_order():
+    text = datasheet_table.table(CASES / "datasheet_limits.toml", CASES / "datasheet_values.csv")
+    header, accuracy, phase = rows_of(text)
+    assert header[:5] == ["Row", "Limit", "tt", "slow", "fast"]
+    assert accuracy[2:6] == ["0.32", "0.58", "0.15", "5.42"]
+    assert accuracy[6] == "extracted core, other blocks schematic"
+    assert phase[2:6] == ["58.9", "62.1", "54.6", "4.6"]
+
+
+def test_statistic_value_nearer_the_limit_counts(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\n"
+                      "accuracy,\"tt, 3sigma of 30 samples\",25.0,%,schematic\n"
+                      "accuracy,\"tt, 3sigma of 30 samples\",-10.5,%,schematic\n")
+    text = datasheet_table.table(CASES / "datasheet_limits.toml", values)
+    accuracy = rows_of(text)[1]
+    assert accuracy[2] == "25"
+    assert accuracy[5] == "-19"
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(datasheet_table.TableError):
+        datasheet_table.table(CASES / "datasheet_limits.toml", tmp_path / "none.csv")
+
+
+def test_garbled_value_fails(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\naccuracy,tt,lots,%,schematic\n")
+    with pytest.raises(datasheet_table.TableError):
+        datasheet_table.table(CASES / "datasheet_limits.toml", values)

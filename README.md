@@ -28,7 +28,7 @@ present, then releases it slowly. The DAC dumps its unused current to ground.
 |---|---|---|
 | core | netlist/core.spice | Replica, 25 LNA units, R_F, R_BL with the C_F tap, R_BR, R_ER |
 | dac | netlist/dac.spice | Reference diode, cascode bias, 63-unit offset branch, bits of 19 x 2^k units |
-| ota | netlist/ota.spice | Two-stage Miller OTA with C_c and R_z, output hold |
+| ota | netlist/ota.spice | Two-stage Miller OTA with C_c and R_z, cascoded output stage, hold that closes the second stage on itself |
 | limiter | netlist/limiter.spice | Series NMOS, tracking gate bias, collector clamp, start-up hold |
 | servo_ctrl | rtl/servo_ctrl.sv | Code sampling, one-LSB-a-clock stepping, async reset to 0, drive with direction-dependent edges |
 | drivers | netlist/drivers.spice | Transistor-level buffers at VDDD, one for each switch gate line |
@@ -61,43 +61,50 @@ drain is never left without a path.
 
 ## Results
 
-The figures below come from `signoff sim signoff/servo.toml BENCH --corner CORNER` with the
-bench named in the table. The drawn core is simulated from its extracted netlist (capacitance
-only) and every other block from its schematic. Every bench loads the IP with the test load (L_E
-0.1 nH and 0.15 ohm, L_C 4 nH and 6 ohm, 10 pF to a 50 ohm source and to a 50 ohm load). The
-corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, passives and HBT wcs) and fast (ff, 3.6 V,
-125 C, bcs). Mismatch figures come from `signoff run` and are in doc/failures.rst.
+doc/datasheet.rst is the datasheet: the pin table, operating conditions, every specification row
+at every corner with its margin, the main curves, what you must match in the LNA, and the
+start-up sequence. The summary below comes from a whole `signoff run signoff/servo.toml` of this
+design (its spec/values.csv and run logs), with the bench named in the table. The drawn core is simulated from its extracted netlist
+(capacitance only) and every other block from its schematic. Every bench loads the IP with the
+test load (L_E 0.1 nH and 0.15 ohm, L_C 4 nH and 6 ohm, 10 pF to a 50 ohm source and to a 50 ohm
+load). The corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, passives and HBT wcs) and fast
+(ff, 3.6 V, 125 C, bcs).
 
 | Figure | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
 | Current error, worst of 64 codes | 0.32 % | 0.58 % | 0.15 % | 6 % | dc |
-| Smallest step between codes | 0.994 LSB | 0.991 LSB | 0.996 LSB | above 0 | dc |
+| Current error with mismatch, mean plus 3 sigma of 29 or 30 samples | 29.5 % | 28.9 % | 31.0 % | 6 %, out of reach | dc |
+| Smallest step between codes, worst of 29 or 30 mismatch samples | 0.79 LSB | 0.79 LSB | 0.79 LSB | above 0 | dc |
 | Current change over 2.7 to 3.6 V | 0.022 % | 0.023 % | 0.020 % | 1 % | supply |
 | Current drift over -40 to 125 C | 0.75 % | 0.59 % | 0.90 % | 3 % | drift |
-| Phase margin, worst of codes 0 and 63 | 58.7 deg | 62.0 deg | 54.2 deg | 50 deg | loop |
-| Crossover at codes 0 and 63 | 1.03, 1.12 MHz | 0.99, 1.04 MHz | 1.01, 1.19 MHz | | loop |
+| Phase margin, worst of codes 0 and 63 | 58.9 deg | 62.1 deg | 54.6 deg | 50 deg | loop |
+| Crossover at codes 0 and 63 | 1.03, 1.12 MHz | 0.99, 1.04 MHz | 1.02, 1.19 MHz | | loop |
 | Bias noise at LNA_B, 600 MHz | 0.140 nV/rtHz | 0.116 nV/rtHz | 0.172 nV/rtHz | 0.3 nV/rtHz | noise |
-| Collector peak, 10 us supply ramp | 1.320 V | 1.324 V | 1.340 V | 1.5 V | ramp |
+| Collector peak, 10 us supply ramp | 1.300 V | 1.311 V | 1.310 V | 1.5 V | ramp |
 | Current error after the ramp | 0.33 % | 0.58 % | 0.16 % | 6 % | ramp |
-| Whole circuit: error at codes 8, 56, 8 and 63 | 0.33 % | 0.58 % | 0.16 % | 6 % | step |
-| Whole circuit: settling, 8 to 56 and back | 2.87 us | 3.33 us | 2.61 us | 5 us | step |
-| Whole circuit: supply current at code 63 | 300 uA | 300 uA | 301 uA | 550 uA (tt) | step |
-| Largest voltage across an hv device pair, whole circuit | 2.68 V | 2.69 V | 3.13 V | 3.3 V | step |
-| Largest voltage across an hv device pair, VCC held off 20 us | 3.296 V | 2.70 V | 3.59 V | 3.3 V | order |
-| Lower line of a switch pair during code ramps, worst direction | 3.3 % of VDDD | 2.6 % of VDDD | 4.5 % of VDDD | 10 % | drivers |
+| Whole circuit: error at codes 8, 56, 8 and 63 | 0.33 % | 0.57 % | 0.15 % | 6 % | step |
+| Whole circuit: settling, 8 to 56 and back | 2.87 us | 3.38 us | 2.71 us | 5 us | step |
+| Whole circuit: supply current at code 63 | 298 uA | 298 uA | 299 uA | 550 uA (tt) | step |
+| Largest voltage across an hv device pair, whole circuit | 2.54 V | 2.53 V | 2.97 V | 3.3 V | step |
+| Largest voltage across an hv device pair, supply ramp | 2.54 V | 2.43 V | 2.97 V | 3.3 V | ramp |
+| Largest voltage across an hv device pair, VCC held off 20 us | 2.75 V | 2.67 V | 3.19 V | 3.3 V | order |
+| Model against transistors, error at code 32 | 0.010 pp | 0.011 pp | 0.006 pp | 1.5 pp | model |
 
-The step run co-simulates the logic and takes about 8 minutes of CPU at each corner. With VCC
-held off and VDD at 3.6 V the start-up hold keeps the OTA output low, which leaves 3.59 V across
-the OTA's output PMOS, over the 3.3 V rating. The accuracy row with mismatch is out of reach
-with the kit's HBT mismatch model (doc/failures.rst). The emitter-path sensitivity is in
-doc/emitter_path.rst and the crossings of the ranges in doc/crossings.rst. signoff/pending lists
-every open item with its reason.
+The mismatch figures come from the 30 fixed-seed samples of `signoff run signoff/servo.toml`. Sample
+24 at tt and at slow stops in the dc sweep at a dummy unit of the drawn core and gives no value, so
+those corners count 29 samples (doc/failures.rst). The logic's self-checking bench and reset test
+(`logic`) print 0 failures and 0 unknown outputs,
+and the flow (`flow`) routes servo_ctrl with no violation and a worst slack of 0.169 ns (hold, fast
+corner), with setup slack of 8.95 ns at slow. The accuracy row with mismatch is out of reach with
+the kit's HBT mismatch model (doc/failures.rst). signoff/pending lists every open item with its
+reason.
 
 ## Using it
 
 You need the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with d_cosim and Icarus Verilog's
-libvvp, Icarus Verilog, Yosys with read_slang, and `signoff`,
-the project's sign-off tool. `signoff` judges the benches against the specification's table in
+libvvp, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under $FLOW_HOME with its
+ihp-sg13g2 platform, jq, Python with numpy, scipy and matplotlib (requirements.txt), and
+`signoff`, the project's sign-off tool. `signoff` judges the benches against the specification's table in
 signoff/servo.limits.toml and prints a verdict as its last line. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
@@ -116,5 +123,11 @@ the project's own tests, then the whole sign-off of the drawn core and of the IP
 
 ## Documents
 
+- doc/datasheet.rst: the datasheet, with its plots drawn by doc/plots.py (`make datasheet`).
 - doc/design_review.rst: the review cases, their fixes and the runs that cover them.
 - doc/failures.rst: design failures met on the way, with cause and fix.
+- doc/crossings.rst: each block's shortest bench at the crossings of the ranges (`make crossings`).
+- doc/emitter_path.rst: the current error against the LNA's emitter-path resistance (`make emitter-sweep`).
+- flow/README.md: the OpenROAD flow of servo_ctrl and its constraints.
+- `make model-records` runs the Python model's long records (64 codes with 200 mismatch samples at
+  each corner, and the bias noise from 100 MHz to 6 GHz) into build/model.

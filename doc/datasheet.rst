@@ -209,6 +209,17 @@ self-heating, that difference in V_CE moves the LNA current at code 32 by -0.15 
 -0.12 % at slow and -0.27 % at fast (the model's split). A larger collector path adds to that
 error in proportion.
 
+Layout of the core
+------------------
+
+.. image:: core_layout.png
+
+The drawn core (``layout/core.py``, drawn by ``make layout`` and pictured by ``make layout-png``)
+places the replica and the 25 LNA units of the kit's npn13G2 cell in a 7 x 5 common-centroid array
+with 9 dummies, with the R_F, R_BL and R_BR segments interleaved beside it. signoff/core.toml
+checks it with zero DRC errors, an LVS match and a capacitance-only extraction, and every
+transistor-level figure in this datasheet simulates that extracted netlist.
+
 Start-up
 --------
 

@@ -176,6 +176,12 @@ at typical took 3.0 minutes and gave the same currents within 0.01 %, but moved 
 from 2.90 to 3.23 us, a third of the margin to the 5 us limit, so 1e-4 stays. ``make step``
 therefore takes about 6 minutes, not the 2 minutes planned.
 
+With the cascoded OTA and the diode-tied dump the step run took 475 s of CPU at typical in a full
+run. Its first 15 us, before the clock starts, take about 30 s, and the clocked part costs about
+17 s a microsecond. A maximum time step of 50 ns instead of 20 ns, and clock edges of 2 ns instead
+of 1 ns, left the first 22 us at 181 and 175 s against 169 s (scratch copies of the deck at
+typical), so neither was kept.
+
 Both switches of a pair off at a code step
 ------------------------------------------
 

@@ -30,11 +30,11 @@ XM6C OUT CASC SOURCE6 SOURCE6 sg13_hv_pmos w=120u l=1u ng=8 as=27.3p ad=22.8p ps
 
 * Cascode bias for M6
 * M6C keeps M6 below 3.3 V from drain to source whatever OUT does, in the hold and while the
-* servo pulls OUT down after VCC arrives late. The diode sets M6 to the drop of a DAC source.
+* servo pulls OUT down after VCC arrives late. The weak diode leaves M6 0.8 to 1.1 V.
 XCASFEED CASCN VBP VDD VDD sg13_hv_pmos w=4u l=3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA
 XCASN CASCN CASCN GND GND sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 uA sink mirror
-XCASM CASC CASCN GND GND sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCASD CASC CASC VDD VDD sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak, 0.6 to 0.8 V across M6
+XCASM CASC CASCN GND GND sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 uA into the diode
+XCASD CASC CASC VDD VDD sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak, so CASC sits 1.74 to 1.79 V below VDD over the corners
 
 * Miller compensation
 XRZ STAGE1 ZERO GND rppd w=1u l=120u $ 31 kohm, PI zero near 300 kHz

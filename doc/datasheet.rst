@@ -223,7 +223,9 @@ transistor-level figure in this datasheet simulates that extracted netlist.
 Start-up
 --------
 
-The supplies may come up in any order. Hold RST_N low until VDDD and CLK run, then release it.
+VDD and VCC may come up in either order (``ramp`` and ``order`` benches). VDDD arriving after
+both was not simulated, so bring VDDD up first or with VDD. Hold RST_N low until VDDD and CLK
+run, then release it.
 While RST_N is low the DAC sits at code 0.
 
 1. While VDD is too low for the OTA's input stage, or VCC is below about 1 V, the limiter holds

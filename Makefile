@@ -72,7 +72,7 @@ crossings: logic layout
 
 # LNA emitter-path resistance sweep at typical, outside CI
 emitter-sweep: logic layout
-	signoff sim signoff/servo.toml emitter_sweep --corner tt --schematic --out $(BUILD)/emitter_sweep
+	signoff sim crossings/servo_crossings.toml emitter_sweep --corner tt --schematic --out $(BUILD)/emitter_sweep
 
 # model records at every corner, outside CI
 model-records:
@@ -87,7 +87,7 @@ datasheet: logic layout model-records
 	signoff sim signoff/servo.toml dc --corner tt,slow,fast --samples 0 --out $(BUILD)/datasheet/dc
 	signoff sim signoff/servo.toml step --corner tt --out $(BUILD)/datasheet/step
 	signoff sim signoff/servo.toml loop --corner tt --out $(BUILD)/datasheet/loop
-	signoff sim signoff/servo.toml emitter_sweep --corner tt --schematic --out $(BUILD)/datasheet/emitter_sweep
+	signoff sim crossings/servo_crossings.toml emitter_sweep --corner tt --schematic --out $(BUILD)/datasheet/emitter_sweep
 	$(PYTHON) doc/plots.py --runs $(BUILD)/datasheet --records $(BUILD)/model --out doc
 
 # specification table of the datasheet from the last full sign-off run

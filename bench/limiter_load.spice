@@ -53,6 +53,7 @@ foreach load $loads
 end
 set vcolmax = 0
 set dacoutmax = 0
+set ppmax = 0
 
 * Run each temperature past the release and take the collector swing over 40 to 50 us. The load
 * step pulls the collector down, and whatever it overshoots its final value on the way back, against
@@ -73,6 +74,9 @@ foreach t -40 27 125
     meas tran bottom min v($load) from=40u to=50u
     let swing = (top - bottom) * 1e3
     echo "vcol_pp_mv_$load$tag = $&swing"
+    if swing > $ppmax
+      set ppmax = "$&swing"
+    end
     meas tran final find v($load) at=69.9u
     meas tran lowest min v($load) from=50u to=70u
     let halfway = final - 0.5 * (final - lowest)
@@ -102,6 +106,7 @@ foreach t -40 27 125
 end
 
 echo "vcol_max_v = $vcolmax"
+echo "vcol_pp_max_mv = $ppmax"
 echo "vdacout_at_200u_v = $dacoutmax"
 .endc
 .end

@@ -37,7 +37,7 @@ XLOAD lna_b lna_c lna_e vcc rfin 0 lna_load
 VRF rfin 0 0
 
 .control
-save v(xservo.xanalog.vcol) v(xservo.xanalog.dacout) v(lna_b) i(v.xload.vsense) i(vsupply) v(xservo.d5)
+save v(xservo.xanalog.vcol) v(xservo.xanalog.dacout) v(lna_b) i(v.xload.vsense) i(vsupply) v(vddd)
 .include bench/hv/step_save.inc
 tran 20n 37u
 
@@ -86,6 +86,30 @@ let idd = -supply * 1e6
 meas tran vcol_peak max v(xservo.xanalog.vcol) from = 15u to = 37u
 meas tran dacout_peak max v(xservo.xanalog.dacout) from = 15u to = 37u
 
+* lower line of each switch pair while the code rises (to 8, to 56, to 63) and falls (to 8)
+* The line that turns one switch on moves before the one that turns the other off, so the
+* lower line stays near ground; its peak is how far both switches of a pair are ever off.
+let rising = (time ge 15u and time lt 25u) or time ge 31u
+let falling = time ge 25u and time lt 31u
+let crossing_up = 0
+let crossing_down = 0
+let bit = 0
+while bit < 6
+  let lower = (v(xservo.d{$&bit}) + v(xservo.db{$&bit}) - abs(v(xservo.d{$&bit}) - v(xservo.db{$&bit}))) / 2
+  let worst_up = vecmax(lower * rising)
+  let worst_down = vecmax(lower * falling)
+  if worst_up > crossing_up
+    let crossing_up = worst_up
+  end
+  if worst_down > crossing_down
+    let crossing_down = worst_down
+  end
+  let bit = bit + 1
+end
+meas tran vddd_level avg v(vddd) from = 15u to = 37u
+let crossing_up_pct = 100 * crossing_up / vddd_level
+let crossing_down_pct = 100 * crossing_down / vddd_level
+
 * largest voltage across any hv device pair
 .include bench/hv/step_pairs.inc
 echo "error_code8_pct = $&error8"
@@ -99,6 +123,8 @@ echo "settle_max_us = $&settle_max"
 echo "idd_ua = $&idd"
 echo "vcol_peak_v = $&vcol_peak"
 echo "dacout_peak_v = $&dacout_peak"
+echo "crossing_up_pct = $&crossing_up_pct"
+echo "crossing_down_pct = $&crossing_down_pct"
 echo "hv_max_v = $&hv_max"
 echo "hv_max_pair: $hv_max_pair"
 echo "hv_gate_max_v = $&hv_gate_max"

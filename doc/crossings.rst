@@ -20,7 +20,8 @@ away from the servo's point, so the gain, zero and pole in that line are not the
 release in the same run recovers in 2.17 us, and the whole servo's ``loop`` bench at the same
 crossing (``signoff sim crossings/servo_crossings.toml loop --corner ss_bcs``) converges and
 prints 58.4 degrees of phase margin, so the failure is the bench's, whose collector is an ideal
-current source. signoff/pending lists it.
+current source. Scratch copies of that run with gmin stepped by 100 and with the KLU solver did
+no better (doc/failures.rst), so signoff/pending lists it as out of reach of this bench.
 
 ``dac_block``
 -------------

@@ -12,7 +12,7 @@ An emitter path that differs from the setting moves the current by about the emi
 times the difference, over the thermal voltage. The table gives the current error against the
 test load's emitter-path resistance, first with R_ER left at 0.15 ohm, then with ``emitter_ohm``
 set to the same value. The figures come from the schematic at the typical corner, made by
-``make emitter-sweep`` (``signoff sim signoff/servo.toml emitter_sweep --corner tt --schematic``).
+``make emitter-sweep`` (``signoff sim crossings/servo_crossings.toml emitter_sweep --corner tt --schematic``).
 
 .. list-table::
    :header-rows: 1

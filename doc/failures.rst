@@ -180,7 +180,9 @@ With the cascoded OTA and the diode-tied dump the step run took 475 s of CPU at 
 run. Its first 15 us, before the clock starts, take about 30 s, and the clocked part costs about
 17 s a microsecond. A maximum time step of 50 ns instead of 20 ns, and clock edges of 2 ns instead
 of 1 ns, left the first 22 us at 181 and 175 s against 169 s (scratch copies of the deck at
-typical), so neither was kept.
+typical), so neither was kept. The KLU solver, which made the slow dc sweep converge from code
+to code, stopped the ``step`` run at tt with a time step too small at 15.011 us, the first clock
+edge (``signoff sim`` with ``klu`` added to the options, scratch configuration), so it was not kept.
 
 Both switches of a pair off at a code step
 ------------------------------------------
@@ -292,7 +294,13 @@ with VDD already up failed at typical with either form.
 The ``ota_block`` bench, whose collector is an ideal current source, finds no operating point for
 its open-loop sweep at ss with bcs passives with either change (gmin and source stepping fail,
 and the transient operating point lands off the servo's point). The whole servo's ``loop`` at the
-same crossing converges and prints 58.4 degrees.
+same crossing converges and prints 58.4 degrees. Two more attempts on a scratch copy of that run
+at ss_bcs: with gmin stepped by 100 the open-loop sweep at code 63 still started from a point off
+the servo's (-46 dB of gain against 97 dB at code 0), and with the KLU solver no operating point
+was found at all. The bench holds the replica collector with an ideal 200 uA source and closes the
+loop at DC through 1 Gohm only, and no warm start can reach the ``ac`` analysis, which always
+solves its operating point from zero; the bench stays as it is and the whole servo's ``loop``
+carries the margin at that crossing.
 
 Slow dc runs and mismatch sample 24
 -----------------------------------
@@ -305,14 +313,37 @@ self-heating off, with rshunt at 1e10, with gmin at 1e-15 or 1e-10, with vntol a
 reltol at 1e-3 and with itl2 at 1000. It happens at -20 and -40 C and not at 0 or 27 C, and it
 happens as well for a step of 0.1 in the code source that changes no switch gate, so it is not
 the size of the step. With gminsteps at 3 or 20 the same four codes ended at a different
-solution (10.5 % error against 0.29 %), so the default stepping is kept. The cause is not found.
+solution (10.5 % error against 0.29 %), so the default stepping is kept.
 
-In the same run, mismatch sample 24 gave no value at tt and at slow. At tt no operating point was
-found for the first code, and at slow the sweep stopped at code 35, both times naming x57, a dummy
-unit of the drawn core with all four terminals grounded. A scratch copy of the tt run converged in
-a plain ``op`` but not at the first point of the sweep, and the transient fallback with a 10 us
-supply ramp landed on a wrong state (100 % error). Netlists that add or remove devices draw other
-mismatch values for the same seed, so they cannot show whether a change of the circuit would cure
-it. The two runs are listed under accuracy_mismatch in signoff/pending. The slow corner's sample 13,
+A second look, on scratch copies of the slow deck (``build/dbg``, not kept), narrowed it down:
+
+- Sweeping a source that is connected to nothing fails in the same way at every point, so the
+  continuation fails from the exact solution of the same circuit, not from a poor first guess.
+- Setting the device temperature by instance: the MOS devices 67 K warmer changed nothing, the
+  active HBTs (replica and LNA units) 40 K warmer, that is at 0 C, removed every failure and kept
+  the current within 0.05 %, and 20 K warmer did not. The grounded dummy HBTs play no part.
+- No single VBIC term of the active HBTs is the cause: a copy of the kit's model without
+  self-heating, without avalanche, without quasi-saturation, without the parasitic transistor,
+  without high injection, without Early voltages, or with near-zero base, emitter or collector
+  resistances failed in the same way. Plain resistors in place of every rppd and rsil, and
+  reltol 1e-3, vntol 1e-4 and abstol up to 1e-8, failed as well.
+- The KLU solver made most continuation steps converge (codes 0 to 10 in 24 s), but at code 11
+  every fallback failed and the run stopped, after near-singular pivots at RBASE, LNA_E and the
+  rppd contact nodes, so it cannot stand in for the default solver. With KLU the ``step`` run at
+  tt stopped with a time step too small at 15.011 us, at the first clock edge.
+- Dynamic gmin stepping starts each rescued point from zero. Its factor sets how many gmin
+  steps that takes: 100 instead of 10 brought eight codes from 50 to 22 s and the whole slow
+  sweep from 635 to 318 s of CPU, with the worst error unchanged (0.579976 and 0.579977 %);
+  30 and 300 took 20 and 19 s for the same eight codes, and 1000 was slower over the sweep.
+
+Fix, at the depth reached: the dc bench steps gmin by 100 (``.option gminfactor=100``). The
+cause inside ngspice's continuation with the kit's HBTs below -20 C is not found, and the slow
+dc runs still take about five times as long as those at tt and fast.
+
+In the run before this change, mismatch sample 24 gave no value at tt and at slow: at tt no
+operating point was found for the first code, and at slow the sweep stopped at code 35, both
+times naming x57, a dummy unit of the drawn core with all four terminals grounded. With the gmin
+factor of 100 both runs converge: 18.90 % worst error and 0.949 LSB smallest step at tt, 18.54 %
+and 0.925 LSB at slow (scratch copies of those two runs at seed 24). The slow corner's sample 13,
 which lost the servo in the CI run of ef854c1, gave 7.67 % and a smallest step of 0.90 LSB with
 the present circuit.

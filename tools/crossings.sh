@@ -9,8 +9,8 @@ mkdir -p "$out"
 # list the runs, one a line
 : > "$out/runs.txt"
 for bench in $benches; do
-    echo "signoff/servo.toml $bench slow vdd=3.6 $bench.slow_3v6" >> "$out/runs.txt"
-    echo "signoff/servo.toml $bench fast vdd=2.7 $bench.fast_2v7" >> "$out/runs.txt"
+    echo "crossings/servo_crossings.toml $bench slow vdd=3.6 $bench.slow_3v6" >> "$out/runs.txt"
+    echo "crossings/servo_crossings.toml $bench fast vdd=2.7 $bench.fast_2v7" >> "$out/runs.txt"
     for corner in ss_bcs ff_wcs sf_hot fs_hot; do
         echo "crossings/servo_crossings.toml $bench $corner - $bench.$corner" >> "$out/runs.txt"
     done

@@ -46,11 +46,6 @@ VRF rfin 0 0
 * matrix in the R_BR chain and the HBT thermal nodes return NaN at the slow corner.
 .option rshunt=1e12
 
-* Below -20 C ngspice's continuation from one code to the next fails at every code, and each point
-* is solved again by dynamic gmin stepping from zero (doc/failures.rst). Stepping gmin by 100
-* instead of 10 halves that time at the slow corner and gives the same currents within 1e-6.
-.option gminfactor=100
-
 .control
 * sweep all codes from one operating point to the next
 dc vcode 0 63 1

@@ -333,17 +333,23 @@ A second look, on scratch copies of the slow deck (``build/dbg``, not kept), nar
   tt stopped with a time step too small at 15.011 us, at the first clock edge.
 - Dynamic gmin stepping starts each rescued point from zero. Its factor sets how many gmin
   steps that takes: 100 instead of 10 brought eight codes from 50 to 22 s and the whole slow
-  sweep from 635 to 318 s of CPU, with the worst error unchanged (0.579976 and 0.579977 %);
-  30 and 300 took 20 and 19 s for the same eight codes, and 1000 was slower over the sweep.
+  sweep without mismatch from 635 to 318 s of CPU, with the worst error unchanged (0.579976 and
+  0.579977 %), and it solved mismatch sample 24 at tt and slow (18.90 and 18.54 % worst error).
 
-Fix, at the depth reached: the dc bench steps gmin by 100 (``.option gminfactor=100``). The
-cause inside ngspice's continuation with the kit's HBTs below -20 C is not found, and the slow
-dc runs still take about five times as long as those at tt and fast.
+The factor of 100 was then run in CI (.ci/run on a clean clone of 71336b4) and dropped. The 30
+slow mismatch runs took 186 to 844 s against 160 to 1008 s with the factor of 10, so CI was no
+shorter, and slow sample 14 left the servo's solution in its sweep (a smallest step of -9.04 LSB,
+against 0.79 LSB or more in every sample before), so the slow corner's mean plus 3 sigma was
+52.5 % against 28.9 %. The dc bench keeps the default
+stepping. The cause inside ngspice's continuation with the kit's HBTs below -20 C is not found.
 
-In the run before this change, mismatch sample 24 gave no value at tt and at slow: at tt no
+With the default stepping, mismatch sample 24 gives no value at tt and at slow: at tt no
 operating point was found for the first code, and at slow the sweep stopped at code 35, both
-times naming x57, a dummy unit of the drawn core with all four terminals grounded. With the gmin
-factor of 100 both runs converge: 18.90 % worst error and 0.949 LSB smallest step at tt, 18.54 %
-and 0.925 LSB at slow (scratch copies of those two runs at seed 24). The slow corner's sample 13,
+times naming x57, a dummy unit of the drawn core with all four terminals grounded. A scratch copy
+of the tt run converged in a plain ``op`` but not at the first point of the sweep, and the
+transient fallback with a 10 us supply ramp landed on a wrong state (100 % error). Netlists that
+add or remove devices draw other mismatch values for the same seed, so they cannot show whether a
+change of the circuit would cure it. The two runs are listed under accuracy_mismatch in
+signoff/pending. The slow corner's sample 13,
 which lost the servo in the CI run of ef854c1, gave 7.67 % and a smallest step of 0.90 LSB with
 the present circuit.

@@ -322,6 +322,12 @@ A second look, on scratch copies of the slow deck (``build/dbg``, not kept), nar
 - Setting the device temperature by instance: the MOS devices 67 K warmer changed nothing, the
   active HBTs (replica and LNA units) 40 K warmer, that is at 0 C, removed every failure and kept
   the current within 0.05 %, and 20 K warmer did not. The grounded dummy HBTs play no part.
+- The kit's HBT model, under ngspice's VBIC, is where it starts. With the replica and LNA units
+  on a Gummel-Poon model of similar saturation current, gain and resistances, the sweep at -40 C
+  went from code to code with no rescue. With the kit's VBIC parameters unchanged but its
+  nominal temperature set to -40 C, so that nothing is mapped to temperature, it did as well,
+  also with the saturation currents scaled to their -40 C values. The failure needs the model's
+  mapping of its parameters from 27 C down to -20 C or below.
 - No single VBIC term of the active HBTs is the cause: a copy of the kit's model without
   self-heating, without avalanche, without quasi-saturation, without the parasitic transistor,
   without high injection, without Early voltages, or with near-zero base, emitter or collector
@@ -341,7 +347,15 @@ slow mismatch runs took 186 to 844 s against 160 to 1008 s with the factor of 10
 shorter, and slow sample 14 left the servo's solution in its sweep (a smallest step of -9.04 LSB,
 against 0.79 LSB or more in every sample before), so the slow corner's mean plus 3 sigma was
 52.5 % against 28.9 %. The dc bench keeps the default
-stepping. The cause inside ngspice's continuation with the kit's HBTs below -20 C is not found.
+stepping. An iteration limit of 30 for each dc point instead of 50 (itl2) was tried on the 31
+slow runs as well: 14 of them that finished took 159 to 525 s against 224 to 851 s with the
+default, 1.5 times less in sum, with the nominal run and sample 13 unchanged (0.579976 % and
+7.6707 %). It shortens gmin stepping's path too, as the factor of 100 did, so a sample can land
+on another solution as sample 14 did there; with no default run of every sample at hand to
+compare, and CI still over 30 minutes with it, it was not kept.
+
+The cause lies in the kit's VBIC parameters mapped below -20 C under ngspice's continuation, not
+in the design's nodes or in a setting that a bench may change; the kit's model stays as it is.
 
 With the default stepping, mismatch sample 24 gives no value at tt and at slow: at tt no
 operating point was found for the first code, and at slow the sweep stopped at code 35, both

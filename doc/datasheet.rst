@@ -125,8 +125,9 @@ Python model with a transistor-level run at the same corner. Every bench loads t
 test load: the core's 25 LNA units as a common-emitter stage with L_E of 0.1 nH and 0.15 ohm, L_C
 of 4 nH and 6 ohm, and 10 pF to a 50 ohm source and to a 50 ohm load.
 
-The values come from a full local ``signoff run signoff/servo.toml`` of this design, and
-``make datasheet-table`` writes the table from its spec/values.csv. signoff calls every
+The values come from the CI run of c98f579 (``.ci/run`` on a clean clone, which calls
+``signoff run signoff/servo.toml``), and ``tools/datasheet_table.py`` (``make datasheet-table``)
+writes the table from its spec/values.csv. signoff calls every
 transistor-level row "schematic" because the DAC, OTA, limiter and drivers come from their
 schematics, and the table names the extracted core beside them.
 
@@ -135,8 +136,8 @@ schematics, and the table names the extracted core beside them.
 The row accuracy_mismatch is unmet and out of reach with the kit's npn13G2 mismatch model, which
 draws each instance's area with a 10 % sigma whatever its size. The whole circuit gives 29.5, 28.9
 and 31.0 % at mean plus 3 sigma at tt, slow and fast, with 23.6, 23.0 and 24.2 % in the worst
-sample and a smallest step of 0.79 LSB (30 fixed-seed samples a corner in a full local
-``signoff run``, extracted core). Sample 24 at tt and at slow gives no value, because ngspice stops
+sample and a smallest step of 0.79 LSB (30 fixed-seed samples a corner in the CI run of c98f579,
+extracted core, computed from the samples' run logs). Sample 24 at tt and at slow gives no value, because ngspice stops
 at a dummy unit of the drawn core (doc/failures.rst), so those corners count 29 samples and the
 table above shows no value for the row. The replica-to-LNA ratio alone then
 spreads by 34 % at mean plus 3 sigma with one replica unit, and by 13.5 % with four replica units
@@ -146,6 +147,77 @@ need 26 replica units and 650 LNA units. The model's record over 200 samples at 
 sample that loses monotonicity (``make model-records``, model). The design stays with one replica
 unit, which keeps the LNA at its intended current density. If your application needs the
 specified accuracy with mismatch, trim the LNA current once at test with the code.
+
+Beyond the specification's rows, signoff/servo.toml holds the project's own rows, all met in the
+same CI run at tt, slow and fast:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Bench
+   * - hv_stress_step, the largest voltage across an sg13_hv device pair, whole circuit
+     - 3.3 V
+     - 2.54 V
+     - 2.53 V
+     - 2.97 V
+     - step
+   * - hv_stress_ramp, the same during the 10 us supply ramp
+     - 3.3 V
+     - 2.54 V
+     - 2.43 V
+     - 2.97 V
+     - ramp
+   * - hv_stress_order, the same with VCC held off for 20 us
+     - 3.3 V
+     - 2.75 V
+     - 2.67 V
+     - 3.19 V
+     - order
+   * - rppd_noise_known_answer, a lone rppd's noise against 4kTR
+     - 1 %
+     - 8.8e-5 %
+     - 9.3e-5 %
+     - 8.2e-5 %
+     - noise_rppd
+   * - drive_crossing_rising, the lower line of any switch pair while the code rises
+     - 10 % of VDDD
+     - 2.90 %
+     - 2.41 %
+     - 3.80 %
+     - step
+   * - drive_crossing_falling, the same while the code falls
+     - 10 % of VDDD
+     - 3.32 %
+     - 2.59 %
+     - 4.45 %
+     - step
+   * - limiter_release_collector, collector peak through hold, release and a late VCC
+     - 1.5 V
+     - 1.284 V
+     - 1.265 V
+     - 1.312 V
+     - limiter_block
+   * - limiter_light_load_collector, highest collector at fixed loads of 10 nA to 200 uA
+     - 1.5 V
+     - 1.307 V
+     - 1.300 V
+     - 1.311 V
+     - limiter_load
+   * - limiter_light_load_swing, collector swing at those loads at -40, 27 and 125 C
+     - 10 mV
+     - 0 mV
+     - 0 mV
+     - 0 mV
+     - limiter_load
+
+The transistor-level rows come from the schematic of the DAC, OTA, limiter and drivers with the
+extracted core where the bench includes it; limiter_block and limiter_load hold the limiter alone
+with a DAC copy, and noise_rppd is a lone resistor.
 
 Current and error
 -----------------
@@ -247,7 +319,13 @@ During a 10 us VDD ramp at code 63 the replica collector peaks at 1.30 to 1.31 V
 Open items
 ----------
 
-signoff/pending lists every open item with its reason. Besides accuracy_mismatch, the whole-circuit
-``step`` run takes longer than planned, and the block bench ``ota_block`` finds no operating point
-for its open-loop sweep at ss MOS with bcs passives (the whole servo at that crossing converges,
-doc/crossings.rst).
+signoff/pending lists every open item with its reason. Besides accuracy_mismatch, three items
+stand there, each with its recorded attempts in doc/failures.rst:
+
+- ``ci-time``: CI takes more than the 30 minutes planned on 8 cores, because every dc run at the
+  slow corner is solved code by code by gmin stepping from zero. ngspice's continuation from one
+  code to the next fails there whenever the kit's HBT model is mapped to -20 C or below.
+- ``step-time``: the whole-circuit ``step`` run takes about 8 minutes of CPU at typical, not 2.
+- ``crossing-ota-op``: the block bench ``ota_block`` of ``make crossings`` finds no operating
+  point for its open-loop sweep at ss MOS with bcs passives; the whole servo's ``loop`` at that
+  crossing converges with 58.4 degrees (doc/crossings.rst).

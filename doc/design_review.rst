@@ -174,7 +174,10 @@ extracted (capacitance only) and every other block as schematic, unless a row sa
        line half a cycle later, in both directions.
      - ``drivers`` from code 0 to 63 and back prints the lower line of each pair, which stays
        under 3.3, 2.6 and 4.5 % of VDDD at tt, slow and fast, and the peak of each common node
-       (1.73, 1.65 and 1.82 V). ``step`` at slow.
+       (1.73, 1.65 and 1.82 V). ``step`` at slow. The whole-circuit ``step`` run prints the same
+       lower line for the rising and the falling code, gated by the own rows
+       drive_crossing_rising and drive_crossing_falling at 10 % of VDDD: 2.90, 2.41 and 3.80 %
+       rising and 3.32, 2.59 and 4.45 % falling at tt, slow and fast (CI run of c98f579).
    * - C4
      - Limiter at the fast corner passes only a few uA after release.
      - high

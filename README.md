@@ -63,8 +63,9 @@ drain is never left without a path.
 
 doc/datasheet.rst is the datasheet: the pin table, operating conditions, every specification row
 at every corner with its margin, the main curves, what you must match in the LNA, and the
-start-up sequence. The summary below comes from a whole `signoff run signoff/servo.toml` of this
-design (its spec/values.csv and run logs), with the bench named in the table. The drawn core is simulated from its extracted netlist
+start-up sequence. The summary below comes from the CI run of c98f579 (`.ci/run` on a clean
+clone, which calls `signoff run signoff/servo.toml`; its spec/values.csv and run logs), with the
+bench named in the table. The drawn core is simulated from its extracted netlist
 (capacitance only) and every other block from its schematic. Every bench loads the IP with the
 test load (L_E 0.1 nH and 0.15 ohm, L_C 4 nH and 6 ohm, 10 pF to a 50 ohm source and to a 50 ohm
 load). The corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, passives and HBT wcs) and fast
@@ -89,6 +90,12 @@ load). The corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, passives and HB
 | Largest voltage across an hv device pair, supply ramp | 2.54 V | 2.43 V | 2.97 V | 3.3 V | ramp |
 | Largest voltage across an hv device pair, VCC held off 20 us | 2.75 V | 2.67 V | 3.19 V | 3.3 V | order |
 | Model against transistors, error at code 32 | 0.010 pp | 0.011 pp | 0.006 pp | 1.5 pp | model |
+| Lower line of a switch pair, code rising (own row) | 2.90 % | 2.41 % | 3.80 % | 10 % of VDDD | step |
+| Lower line of a switch pair, code falling (own row) | 3.32 % | 2.59 % | 4.45 % | 10 % of VDDD | step |
+| Collector peak through hold, release and late VCC (own row) | 1.284 V | 1.265 V | 1.312 V | 1.5 V | limiter_block |
+| Highest collector, fixed loads 10 nA to 200 uA (own row) | 1.307 V | 1.300 V | 1.311 V | 1.5 V | limiter_load |
+| Collector swing at those loads (own row) | 0 mV | 0 mV | 0 mV | 10 mV | limiter_load |
+| rppd noise against 4kTR (own row) | 8.8e-5 % | 9.3e-5 % | 8.2e-5 % | 1 % | noise_rppd |
 
 The mismatch figures come from the 30 fixed-seed samples of `signoff run signoff/servo.toml`. Sample
 24 at tt and at slow stops in the dc sweep at a dummy unit of the drawn core and gives no value, so

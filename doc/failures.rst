@@ -354,6 +354,16 @@ default, 1.5 times less in sum, with the nominal run and sample 13 unchanged (0.
 on another solution as sample 14 did there; with no default run of every sample at hand to
 compare, and CI still over 30 minutes with it, it was not kept.
 
+Skipping Newton's attempt from the junction guesses before gmin stepping (``.option noopiter``)
+looked safe, because gmin stepping starts from zero whatever that attempt leaves, and every tt
+and fast run of the CI run of c98f579 needed gmin stepping at its first code. On the 31 slow runs
+it took 6309 s against 8039 s for the 23 that finished, and 22 of them gave the worst error of
+that CI run to six digits and its smallest step within 5e-5 LSB, but slow sample 18 left the
+servo's solution (56.7 % and -2.48 LSB against 2.11 % and 0.96 LSB). So the dc equations with the
+kit's HBTs at -40 C have another solution near some codes of some samples, and a change of the
+stepping path can reach it, as the gmin factor of 100 did for sample 14; it was not kept. Those
+solutions were not looked at in a transient run.
+
 The cause lies in the kit's VBIC parameters mapped below -20 C under ngspice's continuation, not
 in the design's nodes or in a setting that a bench may change; the kit's model stays as it is.
 

@@ -361,8 +361,11 @@ it took 6309 s against 8039 s for the 23 that finished, and 22 of them gave the 
 that CI run to six digits and its smallest step within 5e-5 LSB, but slow sample 18 left the
 servo's solution (56.7 % and -2.48 LSB against 2.11 % and 0.96 LSB). So the dc equations with the
 kit's HBTs at -40 C have another solution near some codes of some samples, and a change of the
-stepping path can reach it, as the gmin factor of 100 did for sample 14; it was not kept. Those
-solutions were not looked at in a transient run.
+stepping path can reach it, as the gmin factor of 100 did for sample 14; it was not kept. Sample
+18 left the servo at code 3 (-56.7 % against -1.81 %). A transient of the same slow run at code 3
+(seed 18, VDD ramped from 0 over 10 us, 60 us in all, scratch copy of the dc deck) settled at
+-1.813 %, the servo's solution, so the circuit did not start into the other solution there. The
+other solution of sample 14, and other codes and samples, were not run in transient.
 
 The cause lies in the kit's VBIC parameters mapped below -20 C under ngspice's continuation, not
 in the design's nodes or in a setting that a bench may change; the kit's model stays as it is.

@@ -27,9 +27,5 @@ set_max_delay 10 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
 # Driver outputs
-# Each line must settle before the opposite clock edge, where its partner line moves, so the
-# outputs are checked against both edges and the half-cycle check binds.
 set_output_delay -clock clk -max 5 [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]
-set_output_delay -clock clk -clock_fall -add_delay -max 5 [all_outputs]
-set_output_delay -clock clk -clock_fall -add_delay -min 0 [all_outputs]

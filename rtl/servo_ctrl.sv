@@ -10,14 +10,13 @@ module servo_ctrl (
 );
 
     logic [5:0] target;
-    logic [5:0] rise;
-    logic [5:0] fall;
+    logic [5:0] present;
     logic [5:0] next;
     logic       busy;
     logic       gated_clk;
 
     // gate the clock once the code is reached
-    assign busy = (code != target) || (rise != target) || (fall != rise);
+    assign busy = (code != target) || (present != target);
 
     // The flow takes the kit's clock-gating cell, which it times as a gate. Co-simulation keeps
     // the same latch and AND in plain logic, because the cell's Liberty gives Yosys no function.
@@ -39,23 +38,17 @@ module servo_ctrl (
 
     // step one LSB toward the target
     always_comb
-        if (rise < target)      next = rise + 6'd1;
-        else if (rise > target) next = rise - 6'd1;
-        else                    next = rise;
+        if (present < target)      next = present + 6'd1;
+        else if (present > target) next = present - 6'd1;
+        else                       next = present;
 
     always_ff @(posedge gated_clk or negedge rst_n)
-        if (!rst_n) rise <= '0;
-        else        rise <= next;
+        if (!rst_n) present <= '0;
+        else        present <= next;
 
-    // repeat each step half a cycle later
-    always_ff @(negedge gated_clk or negedge rst_n)
-        if (!rst_n) fall <= '0;
-        else        fall <= rise;
-
-    // Drive each steering pair so that the line that turns a switch on moves at the rising
-    // edge and the line that turns the other off moves at the next falling edge. Both switches
-    // of a changing bit then conduct for half a cycle, whichever way the bit goes.
-    assign dac   = rise & fall;
-    assign dac_n = ~(rise | fall);
+    // Drive both lines of each pair from the one register, so they move together at the rising
+    // edge. The drivers delay each line's rise, which gives the overlap of the two switches.
+    assign dac   = present;
+    assign dac_n = ~present;
 
 endmodule

@@ -11,7 +11,6 @@ module servo_ctrl_tb;
 
     localparam logic [1:0] OUTPUT_ON = 2'b10;
     localparam logic [1:0] DUMP_ON = 2'b01;
-    localparam logic [1:0] BOTH_ON = 2'b00;
 
     typedef enum {NO_EDGE, RISING, FALLING} clock_edge_t;
 
@@ -26,11 +25,10 @@ module servo_ctrl_tb;
     // reference model
     logic [5:0] sampled = '0;
     logic [5:0] present = '0;
-    logic [5:0] previous = '0;
 
     // clock and edge bookkeeping
     bit          running = 1'b0;
-    real         last_edge = 0.0;
+    real         last_move = 0.0;
     real         last_rise = 0.0;
     clock_edge_t edge_seen = NO_EDGE;
     bit          reset_seen = 1'b0;
@@ -38,7 +36,6 @@ module servo_ctrl_tb;
 
     // pair tracking
     logic [1:0] pair_seen [6];
-    bit         toward_one [6];
     int         rises [6];
     int         falls [6];
     bit         primed = 1'b0;
@@ -49,7 +46,7 @@ module servo_ctrl_tb;
     int reported = 0;
     int model_mismatches = 0;
     int pair_faults = 0;
-    int both_high = 0;
+    int uncomplemented = 0;
     int off_edge = 0;
     int missing_directions = 0;
     int ramp_faults = 0;
@@ -75,21 +72,14 @@ module servo_ctrl_tb;
 
     // compare with the model and follow each pair
     task automatic compare();
-        logic [5:0] changing;
-        logic [5:0] want_dac;
-        logic [5:0] want_dac_n;
         logic [1:0] old_pair;
         logic [1:0] new_pair;
         bit         good;
 
-        changing = previous ^ present;
-        want_dac = present & ~changing;
-        want_dac_n = ~present & ~changing;
         checks++;
-        if (dac !== want_dac || dac_n !== want_dac_n) begin
+        if (dac !== present || dac_n !== ~present) begin
             model_mismatches++;
-            report($sformatf("dac %b dac_n %b, model %b %b (code %0d to %0d)",
-                             dac, dac_n, want_dac, want_dac_n, previous, present));
+            report($sformatf("dac %b dac_n %b, model %b %b", dac, dac_n, present, ~present));
         end
 
         for (int i = 0; i < 6; i++) begin
@@ -98,29 +88,17 @@ module servo_ctrl_tb;
             good = 1'b1;
             if (!primed)
                 good = 1'b1;
+            else if (new_pair !== OUTPUT_ON && new_pair !== DUMP_ON)
+                good = 1'b0;
             else if (reset_seen)
                 good = new_pair === DUMP_ON;
-            else case (edge_seen)
-                NO_EDGE:
-                    good = new_pair === old_pair;
-                RISING:
-                    if (old_pair === OUTPUT_ON || old_pair === DUMP_ON) begin
-                        good = new_pair === old_pair || new_pair === BOTH_ON;
-                        if (new_pair === BOTH_ON)
-                            toward_one[i] = old_pair === DUMP_ON;
-                    end else
-                        good = 1'b0;
-                FALLING:
-                    if (old_pair === BOTH_ON) begin
-                        good = new_pair === (toward_one[i] ? OUTPUT_ON : DUMP_ON);
-                        if (good && toward_one[i])
-                            rises[i]++;
-                        else if (good)
-                            falls[i]++;
-                    end else
-                        good = (old_pair === OUTPUT_ON || old_pair === DUMP_ON)
-                               && new_pair === old_pair;
-            endcase
+            else if (new_pair !== old_pair) begin
+                good = edge_seen == RISING;
+                if (good && new_pair === OUTPUT_ON)
+                    rises[i]++;
+                else if (good)
+                    falls[i]++;
+            end
             if (!good) begin
                 pair_faults++;
                 report($sformatf("bit %0d pair went from %b to %b over a %s edge%s", i, old_pair,
@@ -133,7 +111,7 @@ module servo_ctrl_tb;
         reset_seen = 1'b0;
     endtask
 
-    // run the 20 MHz clock on a 25 ns grid, step the model at each edge
+    // run the 20 MHz clock on a 25 ns grid, step the model at each rising edge
     // The step at a rising edge goes toward the code sampled at the edge before, because the
     // target is registered ahead of the stepping.
     always begin
@@ -141,49 +119,45 @@ module servo_ctrl_tb;
         compare();
         #(HALF / 2);
         if (running) begin
-            last_edge = $realtime;
             if (!clk) begin
                 edge_seen = RISING;
+                last_move = $realtime;
                 last_rise = $realtime;
                 if (rst_n) begin
-                    previous = present;
                     present = step(present, sampled);
                     sampled = code;
                 end
-            end else begin
+            end else
                 edge_seen = FALLING;
-                previous = present;
-            end
             clk = ~clk;
         end
         -> boundary;
     end
 
-    // flag a line that moves away from the clock and reset edges
+    // flag a line that moves away from the rising and reset edges
     always @(dac or dac_n)
-        if ($realtime != last_edge) begin
+        if ($realtime != last_move) begin
             off_edge++;
-            report($sformatf("dac %b dac_n %b changed away from a clock edge", dac, dac_n));
+            report($sformatf("dac %b dac_n %b changed away from a rising edge", dac, dac_n));
         end
 
-    // flag both lines of a pair high
-    // Wait 1 ps before the check so that the zero-delay updates of the time step have settled.
+    // flag a pair whose lines are not complements
+    // Wait 1 ps, the time precision, so that the zero-delay updates of the time step have settled.
     always @(dac or dac_n) begin
         #0.001;
-        if ((dac & dac_n) !== 6'b0) begin
-            both_high++;
-            report($sformatf("both lines high, dac %b dac_n %b", dac, dac_n));
+        if (dac_n !== ~dac) begin
+            uncomplemented++;
+            report($sformatf("dac %b dac_n %b are not complements", dac, dac_n));
         end
     end
 
     task automatic assert_reset();
         if (present != sampled)
             resets_mid_ramp++;
-        last_edge = $realtime;
+        last_move = $realtime;
         reset_seen = 1'b1;
         sampled = '0;
         present = '0;
-        previous = '0;
         rst_n = 1'b0;
     endtask
 
@@ -219,7 +193,7 @@ module servo_ctrl_tb;
         @(posedge clk);
         start = $realtime;
         count = 0;
-        while (!(dac === to && dac_n === ~to && !clk) && count < WAIT_LIMIT) begin
+        while (!(dac === to && dac_n === ~to) && count < WAIT_LIMIT) begin
             @(boundary);
             #(HALF / 2);
             count++;
@@ -275,7 +249,7 @@ module servo_ctrl_tb;
         // hold reset with the clock running
         $display("Servo control bench, seed %0d", SEED);
         rst_n = 1'b0;
-        last_edge = $realtime;
+        last_move = $realtime;
         #(draw(2, 10));
         running = 1'b1;
         repeat (6) @(boundary);
@@ -337,12 +311,12 @@ module servo_ctrl_tb;
         end
         $display("Resets in a ramp %0d, clock stops high %0d and low %0d",
                  resets_mid_ramp, stops_high, stops_low);
-        $display("Model mismatches %0d, pair faults %0d, both lines high %0d", model_mismatches,
-                 pair_faults, both_high);
-        $display("Changes away from the edges %0d, directions missing %0d, ramp faults %0d",
+        $display("Model mismatches %0d, pair faults %0d, pairs not complements %0d",
+                 model_mismatches, pair_faults, uncomplemented);
+        $display("Changes away from the rising edges %0d, directions missing %0d, ramp faults %0d",
                  off_edge, missing_directions, ramp_faults);
         $display("RESULT servo_ctrl_tb failures %0d checks %0d",
-                 model_mismatches + pair_faults + both_high + off_edge + missing_directions
+                 model_mismatches + pair_faults + uncomplemented + off_edge + missing_directions
                  + ramp_faults, checks);
         $finish(0);
     end

@@ -11,7 +11,7 @@ SPEC.loader.exec_module(run_logic)
 
 BENCH_OUTPUT = """Servo control bench, seed 20611
 Ramp from 8 to 56 took 2400.0 ns
-Model mismatches 3, pair faults 1, both lines high 0
+Model mismatches 3, pair faults 1, pairs not complements 0
 RESULT servo_ctrl_tb failures 4 checks 30011
 """
 

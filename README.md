@@ -30,7 +30,7 @@ present, then releases it slowly. The DAC dumps its unused current to ground.
 | dac | netlist/dac.spice | Reference diode, cascode bias, 63-unit offset branch, bits of 19 x 2^k units |
 | ota | netlist/ota.spice | Two-stage Miller OTA with C_c and R_z, cascoded output stage, hold that closes the second stage on itself |
 | limiter | netlist/limiter.spice | Series NMOS, tracking gate bias, collector clamp, start-up hold |
-| servo_ctrl | rtl/servo_ctrl.sv | Code sampling, one-LSB-a-clock stepping, async reset to 0, drive with direction-dependent edges |
+| servo_ctrl | rtl/servo_ctrl.sv | Code sampling, one-LSB-a-clock stepping, async reset to 0, one register a bit for both lines of its switch pair |
 | drivers | netlist/drivers.spice | Transistor-level buffers at VDDD, one for each switch gate line |
 | servo_bias | netlist/servo_bias.spice | Top level with the co-simulated logic, C_F, C_f, C_COL and the loop probe |
 
@@ -39,11 +39,11 @@ rtl/servo_ctrl.sv onto the kit's sg13g2 cells with Yosys, writes the functional 
 netlist from the kit's Liberty, and compiles it with Icarus into build/logic/servo_ctrl.vvp,
 which ngspice loads through d_cosim. Only the drivers of the DAC switch gates are transistors.
 
-Each bit has a rising-edge register and a falling-edge copy. The dump gate line is their AND and
-the output gate line their NOR, so the line that turns a switch on moves at the rising clock edge
-and the line that turns the other switch off moves 25 ns later, at the falling edge. Both
-switches of a changing bit conduct during that half cycle, in either direction, and the cascode
-drain is never left without a path.
+Each bit has one rising-edge register. The dump gate line carries the bit and the output gate
+line its complement, so both lines of a changing bit move together at the rising clock edge. The
+overlap of the two switches is made in the drivers. Each gate line falls at once and rises after
+a fixed delay, so the switch that turns on conducts before the other one turns off, in either
+direction, and the cascode drain is never left without a path.
 
 ## Pins
 

@@ -41,20 +41,15 @@ non-zero when a stage fails, when a figure can't be read, or when a corner has n
 | Derate | 0.95 early and 1.05 late, on cells and nets |
 | code[5:0] | Arrives 1 to 10 ns after the rising edge, driven by sg13g2_buf_4 |
 | rst_n | At most 10 ns from the pin to every register, with no removal check |
-| dac[5:0], dac_n[5:0] | Settle 5 ns before each clock edge, into 5 fF |
+| dac[5:0], dac_n[5:0] | Settle 5 ns before the next rising edge, into 5 fF |
 | Hold margin of the repair | 0.1 ns |
-
-The rising-edge registers feed the falling-edge copy in half a cycle, and the timer checks those
-paths over that half cycle. Each output line must settle before its partner moves at the opposite
-edge, so the outputs are checked against both edges and the half-cycle check binds.
 
 ## Clock gate
 
 The flow builds the clock gate from the kit's clock-gating cell sg13g2_lgcp_1 (config.mk defines
 KIT_CLOCK_GATE), which the timer checks as a gate on the clock. The co-simulated gate netlist and
 the RTL benches keep the equivalent latch and AND, because the cell's Liberty gives Yosys no
-function to simulate. With the latch and AND in the flow, the falling-edge registers feed the
-latch while it is transparent, and the timer reports that borrowing path at exactly zero slack.
+function to simulate.
 
 ## Results
 
@@ -62,7 +57,8 @@ Run: `signoff sim signoff/servo.toml flow --corner tt` on the routed layout.
 
 | Corner | Setup slack | Hold slack |
 |---|---|---|
-| slow | 8.953 ns | 0.477 ns |
-| fast | 9.562 ns | 0.169 ns |
+| slow | 9.048 ns | 0.457 ns |
+| fast | 9.599 ns | 0.161 ns |
 
-The routed layout has no violation. The worst setup path is the 10 ns bound on rst_n.
+The routed layout has no violation. The worst setup path is the 10 ns bound on rst_n, and the
+worst hold path is a DAC code register's feedback through the stepping logic.

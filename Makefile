@@ -3,17 +3,32 @@
 PDK_ROOT ?= /opt/pdk
 KIT := $(PDK_ROOT)/ihp-sg13g2
 LIBERTY := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
 BUILD := build
+VENV := $(BUILD)/venv
+PYTHON ?= $(VENV)/bin/python
+
+# Put the environment first, so that the command benches' python3 has numpy and scipy.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+# build the environment only when it is the Python in use
+PYTHON_DEP := $(filter $(VENV)/bin/python,$(PYTHON))
+
 NETLISTS := netlist/servo_bias.spice netlist/dac.spice netlist/limiter.spice netlist/ota.spice \
   netlist/core.spice netlist/drivers.spice
 HV_DECKS := step ramp order
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic layout layout-png hv hv-check test check step crossings emitter-sweep model-records datasheet datasheet-table signoff pending clean
+.PHONY: all venv logic layout layout-png hv hv-check test check step crossings emitter-sweep model-records datasheet datasheet-table signoff pending clean
 
 all: logic layout
+
+# Python environment of the tests, the model and the plots
+$(VENV)/bin/python: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
+
+venv: $(VENV)/bin/python
 
 # synthesise the control logic onto the kit's cells
 $(BUILD)/logic/servo_ctrl_mapped.v: rtl/servo_ctrl.sv
@@ -45,7 +60,7 @@ layout-png: $(BUILD)/layout/core.gds
 	$(PYTHON_EXE) layout/core_png.py $< doc/core_layout.png
 
 # write the hv stress includes of the transient benches
-hv:
+hv: $(PYTHON_DEP)
 	for deck in $(HV_DECKS); do \
 	  $(PYTHON) tools/hv_pairs.py bench/$$deck.spice bench/hv/$${deck}_save.inc \
 	    bench/hv/$${deck}_pairs.inc $(NETLISTS) || exit 1; \
@@ -56,14 +71,14 @@ hv-check: hv
 	git diff --exit-code -- bench/hv
 
 # project tests
-test:
+test: $(PYTHON_DEP)
 	$(PYTHON) -m pytest -q tests
 
 # logic and layout built from source, generated includes compared, project tests
 check: logic layout hv-check test
 
 # whole circuit at typical
-step: logic
+step: logic layout
 	signoff sim signoff/servo.toml step --corner tt
 
 # block benches at the crossings of the ranges, outside CI
@@ -75,7 +90,7 @@ emitter-sweep: logic layout
 	signoff sim crossings/servo_crossings.toml emitter_sweep --corner tt --schematic --out $(BUILD)/emitter_sweep
 
 # model records at every corner, outside CI
-model-records:
+model-records: $(PYTHON_DEP)
 	for corner in tt slow fast; do \
 	  signoff sim signoff/servo.toml model --corner $$corner --out $(BUILD)/model/$$corner || exit 1; \
 	done
@@ -83,7 +98,7 @@ model-records:
 	  $(foreach corner,tt slow fast,$(BUILD)/model/$(corner)/spec/model/$(corner)/servo_parameters.json)
 
 # runs and plots of the datasheet, outside CI
-datasheet: logic layout model-records
+datasheet: $(PYTHON_DEP) logic layout model-records
 	signoff sim signoff/servo.toml dc --corner tt,slow,fast --samples 0 --out $(BUILD)/datasheet/dc
 	signoff sim signoff/servo.toml step --corner tt --out $(BUILD)/datasheet/step
 	signoff sim signoff/servo.toml loop --corner tt --out $(BUILD)/datasheet/loop
@@ -95,9 +110,13 @@ datasheet-table:
 	$(PYTHON) tools/datasheet_table.py signoff/servo.limits.toml $(BUILD)/signoff/servo/spec/values.csv \
 	  doc/datasheet_table.rst
 
-# full sign-off of every configuration
-signoff:
-	status=0; for config in $(CONFIGS); do echo "Signing off $$config"; signoff run $$config || status=1; done; exit $$status
+# everything from source, the checks, then the sign-off of every configuration
+signoff: check
+	status=0; for config in $(CONFIGS); do \
+	  echo "Signing off $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "Open items in signoff/pending:"; cat signoff/pending; exit $$status
 
 pending:
 	cat signoff/pending

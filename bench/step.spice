@@ -110,6 +110,87 @@ meas tran vddd_level avg v(vddd) from = 15u to = 37u
 let crossing_up_pct = 100 * crossing_up / vddd_level
 let crossing_down_pct = 100 * crossing_down / vddd_level
 
+* DAC code read from the switch lines
+* A line falls at once and rises late, so the dump lines give a code that is never above the
+* DAC's own and the output lines one that is never below it. Each ramp is timed on the bound
+* that moves last.
+let code_low = 0 * time
+let code_high = 0 * time
+let bit = 0
+let weight = 1
+while bit < 6
+  let code_low = code_low + weight * (v(xservo.d{$&bit}) gt vddd_level / 2)
+  let code_high = code_high + weight * (v(xservo.db{$&bit}) lt vddd_level / 2)
+  let weight = 2 * weight
+  let bit = bit + 1
+end
+
+* clocks taken by each 48-code ramp, from its first switch change to its last
+meas tran up_first when code_low = 8.5 rise = 1 from = 19.035u
+meas tran up_last when code_low = 55.5 rise = 1 from = 19.035u
+meas tran down_first when code_high = 55.5 fall = 1 from = 25.035u
+meas tran down_last when code_high = 8.5 fall = 1 from = 25.035u
+meas tran top_last when code_low = 62.5 rise = 1 from = 31.035u
+let clocks_up = (up_last - up_first) / 50n + 1
+let clocks_down = (down_last - down_first) / 50n + 1
+
+* largest fall below the running peak in a rising ramp, and rise above the running low in a
+* falling one, from the code change to the ramp's last switch change
+let lsb = 4.75e-3 / 63
+let current = i(v.xload.vsense)
+let points = length(time)
+let window_start = vector(3)
+let window_end = vector(3)
+let window_sign = vector(3)
+let window_start[0] = 19.035u
+let window_end[0] = up_last
+let window_sign[0] = 1
+let window_start[1] = 25.035u
+let window_end[1] = down_last
+let window_sign[1] = -1
+let window_start[2] = 31.035u
+let window_end[2] = top_last
+let window_sign[2] = 1
+let glitch_up = 0
+let glitch_down = 0
+let window = 0
+while window < 3
+  let first = points - nint(mean(time ge window_start[window]) * points)
+  let last = points - nint(mean(time gt window_end[window]) * points) - 1
+  let sign = window_sign[window]
+  let extreme = sign * current[first]
+  let worst = 0
+  let index = first
+  while index le last
+    let value = sign * current[index]
+    if value > extreme
+      let extreme = value
+    end
+    if extreme - value > worst
+      let worst = extreme - value
+    end
+    let index = index + 1
+  end
+  if sign > 0
+    if worst > glitch_up
+      let glitch_up = worst
+    end
+  else
+    if worst > glitch_down
+      let glitch_down = worst
+    end
+  end
+  let window = window + 1
+end
+let glitch_up_lsb = glitch_up / lsb
+let glitch_down_lsb = glitch_down / lsb
+
+* overshoot after 8 to 56 and undershoot after 56 to 8, in % of the final current
+meas tran peak56 max i(v.xload.vsense) from = 19.035u to = 25u
+meas tran low8 min i(v.xload.vsense) from = 25.035u to = 31u
+let overshoot = 100 * (peak56 / settled56 - 1)
+let undershoot = 100 * (1 - low8 / back8)
+
 * largest voltage across any hv device pair
 .include bench/hv/step_pairs.inc
 echo "error_code8_pct = $&error8"
@@ -125,6 +206,12 @@ echo "vcol_peak_v = $&vcol_peak"
 echo "dacout_peak_v = $&dacout_peak"
 echo "crossing_up_pct = $&crossing_up_pct"
 echo "crossing_down_pct = $&crossing_down_pct"
+echo "ramp_clocks_up = $&clocks_up"
+echo "ramp_clocks_down = $&clocks_down"
+echo "glitch_up_lsb = $&glitch_up_lsb"
+echo "glitch_down_lsb = $&glitch_down_lsb"
+echo "overshoot_pct = $&overshoot"
+echo "undershoot_pct = $&undershoot"
 echo "hv_max_v = $&hv_max"
 echo "hv_max_pair: $hv_max_pair"
 echo "hv_gate_max_v = $&hv_gate_max"

@@ -159,43 +159,63 @@ no better (doc/failures.rst), so signoff/pending lists it as out of reach of thi
 ``drivers``
 -----------
 
+The drivers bench is a block bench: the drivers into the DAC's real switch gates with DACOUT held
+at 1.3 V, every bit stepped both ways. These runs were made with the delayed-rise drivers
+(``signoff sim crossings/servo_crossings.toml drivers --corner CROSSING``, schematic), not by
+``make crossings``. The overlap is measured from the falling line's VDDD/2 crossing to the rising
+line's.
+
 .. list-table::
    :header-rows: 1
 
    * - Crossing
+     - overlap min ns
+     - overlap max ns
      - lower line up %
      - lower line down %
      - common peak V
 
    * - slow, 3.6 V
-     - 2.44
-     - 2.64
-     - 1.66
+     - 1.285
+     - 1.381
+     - 0.785
+     - 0.637
+     - 1.538
 
    * - fast, 2.7 V
-     - 3.71
-     - 4.34
-     - 2.29
+     - 0.718
+     - 0.766
+     - 0.809
+     - 1.170
+     - 1.645
 
    * - ss MOS, bcs passives and HBT
-     - 2.4
-     - 2.57
-     - 1.64
+     - 0.934
+     - 0.985
+     - 0.671
+     - 0.977
+     - 1.553
 
    * - ff MOS, wcs passives and HBT
-     - 3.78
-     - 4.46
-     - 2.54
+     - 1.024
+     - 1.078
+     - 0.795
+     - 0.878
+     - 1.637
 
    * - sf, 125 C
-     - 3.44
-     - 3.67
-     - 2.41
+     - 0.834
+     - 0.861
+     - 0.891
+     - 1.063
+     - 1.626
 
    * - fs, 125 C
-     - 2.89
-     - 3.54
-     - 2.41
+     - 0.990
+     - 1.026
+     - 0.617
+     - 0.848
+     - 1.635
 
 
 ``ramp``

@@ -205,6 +205,45 @@ switches of bit 5 couple back into a low line lifted it to 11 % of VDDD. The out
 grow with the switch count (4 times wider for bits 4 and 5, twice for bit 3), and the lower line
 stays under 4.5 % of VDDD at fast and at every crossing.
 
+Two code steps on one clock edge
+--------------------------------
+
+The co-simulation's input bridges passed X for an input between 0.4 and 0.6 VDDD. A clock edge
+that a time step landed inside then reached Icarus as 0, X, 1, which Verilog counts as two rising
+edges, so the logic stepped one to two codes a clock (case D1 of the design review). The
+whole-circuit run ramped 48 codes in about 1.5 us instead of 2.4 us and printed 2.87 us of settling at typical and 3.38 us at slow
+(CI run of c98f579), where the logic as designed settles later.
+
+Fix: each input bridge has one threshold, in_low = in_high = VDDD/2. The ``step`` bench now reads
+the DAC code from the switch lines and prints the clocks that each 48-code ramp took, with own
+rows at 47.5 to 48.5 clocks. A scratch copy of the previous circuit with one threshold took 48.0
+clocks each way and settled in 3.74 us at typical (``signoff sim signoff/servo.toml step
+--corner tt``), against 2.87 us before.
+
+Current lost to the dump at every code step
+-------------------------------------------
+
+The drive of the first revision held both switches of a changing bit on from the rising clock
+edge to the falling one, 25 ns, and during that time the bit's current went partly to the dump.
+At the major carries of a ramp the LNA current fell well below its running peak. The ``step``
+bench's measure of the largest fall below the running peak during a rising ramp gave 5.61 LSB
+(0.42 mA, at the 31 to 32 step) and 1.11 LSB of rise during the falling ramp, at typical, on a
+scratch copy of that circuit with one-threshold bridges.
+
+With the clock stopped high just after the 31 to 32 edge of an 8 to 56 ramp, every changing bit
+stayed in its overlap, because the overlap ended only at the next falling clock edge. The LNA
+then held 1.06 mA for 20 us where code 31 or 32 wants 2.59 or 2.66 mA (-59 %, case D2 of the
+design review). This run was not repeated here.
+
+Fix: the logic keeps one rising-edge register a bit and drives D = bit and DB = not bit. Each
+driver is a NOR of its input and an RC-delayed copy of it (an rppd into a cap_cmim), so its line
+falls at once and rises about 1 ns later. A switch then turns on before its partner turns off in
+both directions, and the overlap ends by itself whatever the clock does. The ``drivers`` bench
+prints 0.72 to 1.38 ns of overlap over tt, slow and fast. At typical the ``step`` bench gives
+0.002 LSB of fall in the rising ramps and 0.005 LSB of rise in the falling one, and the new
+``clock_stop`` bench holds the current at the code on the switch lines within 0.2 %
+(``signoff sim signoff/servo.toml clock_stop --corner tt``).
+
 Replica-to-LNA ratio under mismatch
 -----------------------------------
 

@@ -31,7 +31,9 @@ CWHOLD HOLD GND 20f       $ hold line to the OTA
 * at VDDD levels, and the transistor-level drivers take it from there.
 .subckt servo_logic VDDD GND CLK RST_N CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 A0 A1 A2 A3 A4 A5 AB0 AB1 AB2 AB3 AB4 AB5
 .model cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/servo_ctrl.vvp"]
-.model tologic adc_bridge in_low={0.4*vddd} in_high={0.6*vddd} rise_delay=0.1n fall_delay=0.1n
+* One threshold for each input. Between two thresholds a bridge passes X, and a clock edge that a
+* time step lands in then reaches Icarus as 0, X, 1, which Verilog counts as two rising edges.
+.model tologic adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=0.1n fall_delay=0.1n
 .model toanalog dac_bridge out_low=0 out_high={vddd} t_rise=0.2n t_fall=0.2n
 AINPUTS [CLK RST_N CODE5 CODE4 CODE3 CODE2 CODE1 CODE0] [clk_d rst_d code5_d code4_d code3_d code2_d code1_d code0_d] tologic
 ALOGIC [clk_d rst_d code5_d code4_d code3_d code2_d code1_d code0_d]

@@ -31,7 +31,7 @@ present, then releases it slowly. The DAC dumps its unused current to ground.
 | ota | netlist/ota.spice | Two-stage Miller OTA with C_c and R_z, cascoded output stage, hold that closes the second stage on itself |
 | limiter | netlist/limiter.spice | Series NMOS, tracking gate bias, collector clamp, start-up hold |
 | servo_ctrl | rtl/servo_ctrl.sv | Code sampling, one-LSB-a-clock stepping, async reset to 0, one register a bit for both lines of its switch pair |
-| drivers | netlist/drivers.spice | Transistor-level buffers at VDDD, one for each switch gate line |
+| drivers | netlist/drivers.spice | Transistor-level NOR stages at VDDD, one for each switch gate line, that fall at once and rise after an RC delay of about 1 ns |
 | servo_bias | netlist/servo_bias.spice | Top level with the co-simulated logic, C_F, C_f, C_COL and the loop probe |
 
 The logic runs in the whole-circuit benches as a co-simulation. `make logic` maps

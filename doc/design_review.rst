@@ -226,3 +226,80 @@ extracted (capacitance only) and every other block as schematic, unless a row sa
      - low
      - Follows from C5: phase_margin now holds at every corner (58.7, 62.0 and 54.2 degrees).
      - signoff's fault run of cf_left_out.
+
+Fourth review: the built specification
+--------------------------------------
+
+The whole-circuit runs were rerun with the logic checked on its own, the clock stopped in either
+state and the waveforms of the code steps read, and the plan's second revision was read against
+the netlists. Figures at typical are from ``signoff sim signoff/servo.toml BENCH --corner tt`` with
+the drawn core extracted and every other block as schematic. Figures at every corner are from the
+clean-clone CI run named in the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - Whole-circuit step run. The input bridges passed X between 0.4 and 0.6 VDDD, so a clock
+       edge that a time step landed inside counted as two rising edges and the logic stepped one
+       to two codes a clock. Settling printed 2.87 and 3.38 us at tt and slow.
+     - high
+     - One threshold for every input bridge, in_low = in_high = VDDD/2.
+     - ``step`` reads the code from the switch lines and prints the clocks of each 48-code ramp,
+       with the own rows ramp_clocks_rising and ramp_clocks_falling (47.5 to 48.5) at every
+       corner: 48.0 and 48.0 at tt, with 3.76 us of settling.
+   * - D2
+     - CLK held high just after the 31 to 32 edge. The half-cycle overlap ended only at the next
+       falling edge, so every changing bit sent its current to the dump and the LNA held 1.06 mA
+       (-59 %).
+     - high
+     - One rising-edge register a bit drives D = bit and DB = not bit. Each driver line falls at
+       once and rises after an RC delay of about 1 ns, so the overlap ends without a clock edge.
+     - ``clock_stop`` holds CLK high for 20 us after the 31 to 32 edge and low for 20 us after
+       the edge to code 44, with the own rows clock_stop_high, clock_stop_low and
+       clock_stop_final at 1 % at every corner: 0.19, 0.25 and 0.30 % at tt, at codes 32, 44
+       and 56. The RTL bench checks that DB is the complement of D at every instant.
+   * - D3
+     - The 25 ns overlap at the 31 to 32 step pulled the LNA current 0.42 mA below its running
+       peak mid-ramp.
+     - medium
+     - Overlap of 0.5 to 2 ns in the drivers (D7).
+     - ``step`` prints the largest fall below the running peak in the rising ramps and the largest
+       rise above the running low in the falling ramp, with own rows at 1 LSB at every corner:
+       0.002 and 0.005 LSB at tt. The same measure on a scratch copy of the previous drive gave
+       5.61 and 1.11 LSB.
+   * - D4
+     - The LNA current overshoots by 4.0 % after 8 to 56 and undershoots by 12 % after 56 to 8,
+       because the LNA base filter is far faster than the replica's.
+     - low
+     - The datasheet states both at every corner. No binding row needs a loop change, so the
+       loop stays as it is.
+     - ``step`` prints overshoot_pct and undershoot_pct with stretch rows at 5 %: 4.03 and
+       12.9 % at tt. The undershoot stretch row is missed and listed in ``signoff/pending``.
+   * - D5
+     - A drawn DAC in whole units of one geometry cannot give the 19:63 ratio of the LSB to IREF.
+       Three units a reference put code 63 10 % high.
+     - high
+     - Open. The DAC is still a schematic, whose widths give the ratio exactly. The drawing will
+       use fingers in the exact ratio or a near ratio with its error in the budget.
+     - None yet. The dc bench on the extracted DAC comes with the drawing.
+   * - D6
+     - The planted fault dac_bit5_half_units, once the benches simulate an extracted DAC, is no
+       longer caught by a patch to the schematic alone.
+     - high
+     - Open with D5. The fault will be planted in the schematic and the layout script alike.
+     - signoff's fault run on the servo configuration, caught today on the schematic DAC.
+   * - D7
+     - A drive overlap of 5 ns would still pull about 84 uA at the 31 to 32 step, more than the
+       75.4 uA LSB.
+     - medium
+     - Overlap of 0.5 to 2 ns, set by an rppd and cap_cmim of about 1.1 ns in each driver.
+     - ``drivers`` prints the shortest and longest overlap of every bit both ways, with own rows
+       drive_overlap_min and drive_overlap_max: 0.72 to 1.38 ns over tt, slow and fast, and
+       0.72 to 1.38 ns at the six crossings (doc/crossings.rst).

@@ -171,16 +171,20 @@ def main():
     parser.add_argument("--runs", default="build/datasheet", help="folder of the signoff sim runs")
     parser.add_argument("--records", default="build/model", help="folder of the model records")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
+    parser.add_argument("--only", choices=("current", "step", "loop", "noise", "emitter"),
+                        help="draw this plot alone")
     arguments = parser.parse_args()
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
 
     # draw each plot from its run
-    for name, draw, source in (("current and error", plot_current, arguments.runs),
-                               ("step response", plot_step, arguments.runs),
-                               ("loop gain", plot_loop, arguments.runs),
-                               ("bias noise", plot_noise, arguments.records),
-                               ("emitter path", plot_emitter, arguments.runs)):
+    for key, name, draw, source in (("current", "current and error", plot_current, arguments.runs),
+                                    ("step", "step response", plot_step, arguments.runs),
+                                    ("loop", "loop gain", plot_loop, arguments.runs),
+                                    ("noise", "bias noise", plot_noise, arguments.records),
+                                    ("emitter", "emitter path", plot_emitter, arguments.runs)):
+        if arguments.only and key != arguments.only:
+            continue
         print(f"plots: {name}", flush=True)
         draw(source, out)
 

@@ -110,23 +110,25 @@ reason.
 
 You need the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 with d_cosim and Icarus Verilog's
 libvvp, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under $FLOW_HOME with its
-ihp-sg13g2 platform, jq, Python with numpy, scipy and matplotlib (requirements.txt), and
-`signoff`, the project's sign-off tool. `signoff` judges the benches against the specification's table in
-signoff/servo.limits.toml and prints a verdict as its last line. Only SIGNOFF PASS is signed off.
+ihp-sg13g2 platform, jq, Python 3 with its venv module (`make signoff` installs numpy, scipy,
+matplotlib and pytest from requirements.txt), and `signoff`, the project's sign-off tool.
+`signoff` judges the benches against the specification's table in signoff/servo.limits.toml
+and prints a verdict as its last line. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-Run the whole circuit at typical, with the synthesised logic co-simulated:
+Run the whole circuit at typical, with the synthesised logic co-simulated. This builds the logic
+and the core layout first:
 
     make step
 
-Run the tests as CI does (logic and core layout built from source, generated includes compared,
-the project's own tests, then the whole sign-off of the drawn core and of the IP):
+Run the tests as CI does. This sets up its own Python environment in build/venv from
+requirements.txt, builds the logic and the core layout from source, compares the generated
+includes, runs the project's own tests, signs off the drawn core and the IP, and lists the open
+items:
 
-    make check
-    signoff run signoff/core.toml
-    signoff run signoff/servo.toml
+    make signoff
 
-.ci/run installs what CI needs, runs these three commands and prints signoff/pending.
+.ci/run installs the system packages that CI needs and runs `make signoff`.
 
 ## Documents
 

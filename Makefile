@@ -105,10 +105,11 @@ datasheet: $(PYTHON_DEP) logic layout model-records
 	signoff sim crossings/servo_crossings.toml emitter_sweep --corner tt --schematic --out $(BUILD)/datasheet/emitter_sweep
 	$(PYTHON) doc/plots.py --runs $(BUILD)/datasheet --records $(BUILD)/model --out doc
 
-# specification table of the datasheet from the last full sign-off run
-datasheet-table:
-	$(PYTHON) tools/datasheet_table.py signoff/servo.limits.toml $(BUILD)/signoff/servo/spec/values.csv \
-	  doc/datasheet_table.rst
+# specification and own-row tables of the datasheet from a full sign-off run
+SIGNOFF_VALUES ?= $(BUILD)/signoff/servo/spec/values.csv
+datasheet-table: $(PYTHON_DEP)
+	$(PYTHON) tools/datasheet_table.py signoff/servo.limits.toml $(SIGNOFF_VALUES) doc/datasheet_table.rst
+	$(PYTHON) tools/datasheet_table.py signoff/servo.toml $(SIGNOFF_VALUES) doc/datasheet_own_table.rst
 
 # everything from source, the checks, then the sign-off of every configuration
 signoff: check

@@ -30,6 +30,20 @@ def test_margins_for_a_maximum_and_a_minimum():
     assert datasheet_table.margin({"max": 6}, 7) == pytest.approx(-1)
 
 
+def test_margin_of_a_range_is_to_the_nearer_end():
+    row = {"name": "ramp_clocks_rising", "min": 47.5, "max": 48.5}
+    assert datasheet_table.margin(row, 47.75) == pytest.approx(0.25)
+    assert datasheet_table.margin(row, 48.25) == pytest.approx(0.25)
+    assert datasheet_table.margin(row, 49.5) == pytest.approx(-1)
+    assert datasheet_table.margin(row, 46.5) == pytest.approx(-1)
+    assert datasheet_table.limit_text(row) == "47.5 to 48.5"
+
+
+def test_row_without_a_limit_fails():
+    with pytest.raises(datasheet_table.TableError):
+        datasheet_table.margin({"name": "ramp_clocks_rising"}, 48)
+
+
 def test_table_picks_the_least_margin_in_either_order():
     text = datasheet_table.table(CASES / "datasheet_limits.toml", CASES / "datasheet_values.csv")
     header, accuracy, phase = rows_of(text)

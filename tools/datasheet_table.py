@@ -44,10 +44,23 @@ def read_values(path):
 
 
 def margin(row, value):
-    """Distance to the limit, positive when met."""
+    """Distance to the nearer limit, positive when met."""
+    distances = []
     if "max" in row:
-        return row["max"] - value
-    return value - row["min"]
+        distances.append(row["max"] - value)
+    if "min" in row:
+        distances.append(value - row["min"])
+    if not distances:
+        raise TableError(f"row {row.get('name')} has no limit")
+    return min(distances)
+
+
+def limit_text(row):
+    if "max" in row and "min" in row:
+        return f"{number(row['min'])} to {number(row['max'])}"
+    if "max" in row:
+        return f"at most {number(row['max'])}"
+    return f"at least {number(row['min'])}"
 
 
 def source(row, netlists):
@@ -85,7 +98,7 @@ def table(limits_path, values_path):
         "     - Source",
     ]
     for row in rows:
-        limit = (f"at most {number(row['max'])}" if "max" in row else f"at least {number(row['min'])}")
+        limit = limit_text(row)
         unit = row.get("unit", "")
         cells = []
         margins = []

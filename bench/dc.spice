@@ -12,19 +12,24 @@ RREFERENCE iref 0 1g
 CREFERENCE iref 0 1p
 
 * code ramp and switch gates through the logic's drive impedance
+* Step the code in halves and make each changing pair before breaking it, as the logic does, so
+* that both switches of the pair are on at a half code. With both gates of a pair moved in one
+* step, Newton's first iterate lifts the dumping pair's common node by the whole gate swing, above
+* the cascode source at a 2.7 V supply, and every code falls back to gmin stepping from zero.
+.func bit(value, weight) {floor(value / weight) - 2 * floor(value / (2 * weight))}
 VCODE code 0 0
-BD0 d0_source 0 V = {vddd} * (floor((v(code) + 0.25) / 1) - 2 * floor((v(code) + 0.25) / 2))
-BD1 d1_source 0 V = {vddd} * (floor((v(code) + 0.25) / 2) - 2 * floor((v(code) + 0.25) / 4))
-BD2 d2_source 0 V = {vddd} * (floor((v(code) + 0.25) / 4) - 2 * floor((v(code) + 0.25) / 8))
-BD3 d3_source 0 V = {vddd} * (floor((v(code) + 0.25) / 8) - 2 * floor((v(code) + 0.25) / 16))
-BD4 d4_source 0 V = {vddd} * (floor((v(code) + 0.25) / 16) - 2 * floor((v(code) + 0.25) / 32))
-BD5 d5_source 0 V = {vddd} * (floor((v(code) + 0.25) / 32) - 2 * floor((v(code) + 0.25) / 64))
-BDB0 db0_source 0 V = {vddd} - v(d0_source)
-BDB1 db1_source 0 V = {vddd} - v(d1_source)
-BDB2 db2_source 0 V = {vddd} - v(d2_source)
-BDB3 db3_source 0 V = {vddd} - v(d3_source)
-BDB4 db4_source 0 V = {vddd} - v(d4_source)
-BDB5 db5_source 0 V = {vddd} - v(d5_source)
+BD0 d0_source 0 V = {vddd} * bit(v(code) + 0.25, 1) * bit(v(code) + 0.75, 1)
+BD1 d1_source 0 V = {vddd} * bit(v(code) + 0.25, 2) * bit(v(code) + 0.75, 2)
+BD2 d2_source 0 V = {vddd} * bit(v(code) + 0.25, 4) * bit(v(code) + 0.75, 4)
+BD3 d3_source 0 V = {vddd} * bit(v(code) + 0.25, 8) * bit(v(code) + 0.75, 8)
+BD4 d4_source 0 V = {vddd} * bit(v(code) + 0.25, 16) * bit(v(code) + 0.75, 16)
+BD5 d5_source 0 V = {vddd} * bit(v(code) + 0.25, 32) * bit(v(code) + 0.75, 32)
+BDB0 db0_source 0 V = {vddd} * (1 - bit(v(code) + 0.25, 1)) * (1 - bit(v(code) + 0.75, 1))
+BDB1 db1_source 0 V = {vddd} * (1 - bit(v(code) + 0.25, 2)) * (1 - bit(v(code) + 0.75, 2))
+BDB2 db2_source 0 V = {vddd} * (1 - bit(v(code) + 0.25, 4)) * (1 - bit(v(code) + 0.75, 4))
+BDB3 db3_source 0 V = {vddd} * (1 - bit(v(code) + 0.25, 8)) * (1 - bit(v(code) + 0.75, 8))
+BDB4 db4_source 0 V = {vddd} * (1 - bit(v(code) + 0.25, 16)) * (1 - bit(v(code) + 0.75, 16))
+BDB5 db5_source 0 V = {vddd} * (1 - bit(v(code) + 0.25, 32)) * (1 - bit(v(code) + 0.75, 32))
 RD0 d0_source d0 1k
 RD1 d1_source d1 1k
 RD2 d2_source d2 1k
@@ -48,9 +53,24 @@ VRF rfin 0 0
 
 .control
 * sweep all codes from one operating point to the next
-dc vcode 0 63 1
-let current = i(v.xload.vsense)
-let ideal = 250e-6 + v(code) * 4.75e-3 / 63
+dc vcode 0 63 0.5
+let sweep_current = i(v.xload.vsense)
+let sweep_offset = 1000 * (v(xservo.vcol) - v(vcc))
+
+* keep the whole codes
+setplot new
+compose v-sweep start=0 stop=63 step=1
+setscale v-sweep
+let code = vector(64)
+let current = vector(64)
+let offset = vector(64)
+let index = 0
+while index < 64
+  let current[index] = dc1.sweep_current[2 * index]
+  let offset[index] = dc1.sweep_offset[2 * index]
+  let index = index + 1
+end
+let ideal = 250e-6 + code * 4.75e-3 / 63
 let error = 100 * (current - ideal) / ideal
 
 * worst error and smallest step
@@ -70,7 +90,6 @@ let e32 = error[32]
 let e63 = error[63]
 
 * collector against VCC at code 63, which is the OTA's input offset
-let offset = 1000 * (v(xservo.vcol) - v(vcc))
 let offset63 = offset[63]
 * keep the curve for the datasheet plots
 set wr_singlescale

@@ -27,9 +27,10 @@ Block diagram
                 +-- R_BR = 25 (R_F + R_BL) -----> replica base
 
 servo_ctrl samples CODE on the rising clock edge and moves the DAC code one step a clock toward
-it. Each switch pair of the DAC is driven so that the switch that turns on moves at the rising
-edge and the one that turns off moves at the next falling edge, so the DAC output is never left
-without a path. The limiter keeps the DAC current away from the replica until the OTA has
+it, with one register a bit driving both gate lines of that bit's switch pair. Each driver line
+falls at once and rises about 1 ns later, so the switch that turns on conducts before the other
+turns off, and the DAC output is never left without a path. The overlap ends by itself, so a
+clock that stops in either state leaves the DAC at a code. The limiter keeps the DAC current away from the replica until the OTA has
 headroom and VCC is present, then releases it slowly enough for the loop to follow.
 
 Pins

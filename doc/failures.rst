@@ -406,8 +406,8 @@ stepping path can reach it, as the gmin factor of 100 did for sample 14; it was 
 -1.813 %, the servo's solution, so the circuit did not start into the other solution there. The
 other solution of sample 14, and other codes and samples, were not run in transient.
 
-The cause lies in the kit's VBIC parameters mapped below -20 C under ngspice's continuation, not
-in the design's nodes or in a setting that a bench may change; the kit's model stays as it is.
+These runs put the cause in the kit's VBIC parameters mapped below -20 C. That conclusion was
+wrong, as the reduction below shows.
 
 With the default stepping, mismatch sample 24 gives no value at tt and at slow: at tt no
 operating point was found for the first code, and at slow the sweep stopped at code 35, both
@@ -419,3 +419,64 @@ change of the circuit would cure it. The two runs are listed under accuracy_mism
 signoff/pending. The slow corner's sample 13,
 which lost the servo in the CI run of ef854c1, gave 7.67 % and a smallest step of 0.90 LSB with
 the present circuit.
+
+Cause found: both gates of a pair moved in one Newton step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The supply, not the temperature, sets the failure. At typical (27 C, where nothing is mapped to
+temperature) the dc sweep took 359 s of CPU at 2.7 V with gmin stepping at all 64 codes, against
+7.3 s at 3.3 V, and the slow corner took 753 s. Reduced scratch decks at typical, codes 8 to 16,
+showed:
+
+- The whole servo at 2.7 V holds its continuation for a sweep of a source connected to nothing
+  and for steps of 0.1 code that change no gate, and fails at every whole code step (40 s for
+  9 points, 9 rescued). At 3.1 V it still fails.
+- The limiter, the core, and the DAC with its output held by a source each hold on their own at
+  2.7 V. An ideal code current in place of the DAC holds over all 64 codes (1 and 3 rescues at
+  tt and slow, counting the first point).
+- The DAC alone into 100 ohm fails 15 of 64 codes at 2.7 V and 1 at 3.3 V. With linear
+  switches, or without the cascodes, it fails none. Any single bit alone fails none.
+
+When a bit leaves the dump, the bench raised its dump gate and lowered its output gate in the same
+step. Newton's first iterate, linearised about the conducting dump switch, carries the pair's
+common node up with the gate: a small-signal solve at the old point in the whole servo, code 10 to
+11, put it at 2.48 V against a cascode source at 2.05 V at 2.7 V (2.64 V at 3.3 V). Above its
+source the cascode conducts backwards, and Newton seldom returns within its iteration limit.
+Typical's 27 C run, where no VBIC parameter is mapped, fails the same way, so the HBT model was
+not the cause. The first iterate is very sensitive to small changes (the DAC alone at 3.3 V with
+its cascode gate 0.26 V lower failed 38 of 64 codes), which is why the earlier temperature and
+model swaps seemed to point at the HBTs.
+
+The circuit sits on no decision threshold at 2.7 V. With VDD swept both ways on the limiter alone,
+the hold releases at 2.225, 2.34 and 2.07 V at tt, slow and fast, and holds again at 2.06, 2.18
+and 1.89 V. The nearest edge is the headroom replica's tail, which leaves saturation at 2.655 V at
+slow, 45 mV below the lowest supply. It is not a decision point, because the release needs 83 % of
+the tail current, which is reached only at 2.525 V.
+
+Fix: the dc bench steps the code in halves and drives each changing pair make-before-break, as the
+drivers do. At each half code both switches of a changing pair conduct, and only the whole codes
+enter the figures and the datasheet's curve. The slow sweep takes 13 s of CPU (4 rescues), typical
+at 2.7 V 5.6 s, ff at 125 C and 2.7 V 13 s, and typical and fast 7 and 11 s. The figures move by
+solver tolerance only (slow worst error 0.57998 against 0.58006 %, reference at reltol 1e-6
+0.58002 %). The 30 slow mismatch samples took 264 s in all, every one on the servo's solution,
+with samples 13 and 18 as in CI before. Sample 24 now gives a value at tt and slow (18.90 and
+18.54 %, the values that the gmin factor of 100 reached), through a different solver path and not
+by anything designed for it.
+
+Attempts that did not mend it:
+
+- The cascode wells tied to their own sources. The DAC alone into 1 kohm went from 42 to 2
+  rescues at 2.7 V, but the whole servo at typical and 2.7 V still rescued 9 of 9 codes, because
+  without body effect the cascode source fell to 1.77 V, further below the first iterate.
+- An ideal cascode gate at VDD - 1.5 V or VDD - 2.0 V instead of the weak diode. The whole servo
+  still rescued every code. No cascode bias that keeps the source device saturated at 2.7 V puts
+  the source above 2.48 V.
+- Solver settings on the DAC alone into 100 ohm (15 of 64 rescued): KLU 14, pivrel 0.1 12,
+  reltol 1e-3 12, vntol 1e-4 14, abstol 1e-10 15, itl2 500 7. None moves where the first iterate
+  lands.
+- The gates ramped over the upper half of each code in 0.1-code steps. It left no rescue on the
+  DAC alone, but takes ten points a code where make-before-break at half codes takes two.
+- The fixed deck at reltol 1e-6, as a check only. At slow, code 27 fell back to the transient
+  operating point and lost the servo (67.4 %). It does not happen at the bench's 1e-4, but a point
+  that still falls back can land on the other solution of the dc equations.
+

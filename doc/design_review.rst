@@ -303,3 +303,16 @@ clean-clone CI run named in the datasheet.
      - ``drivers`` prints the shortest and longest overlap of every bit both ways, with own rows
        drive_overlap_min and drive_overlap_max: 0.72 to 1.38 ns over tt, slow and fast, and
        0.72 to 1.38 ns at the six crossings (doc/crossings.rst).
+   * - D8
+     - Every bench with an extracted DAC, about 370 MOS against 135, while the slow dc runs
+       already took 3 to 17 minutes and the step run 8 minutes.
+     - medium
+     - The slow dc runs are mended first. Their cause was the dc bench, which moved both gates
+       of a changing pair in one Newton step, so the first iterate put the dumping pair's common
+       node above the cascode source at 2.7 V. The bench now steps in half codes,
+       make-before-break as the drivers do (doc/failures.rst). The DAC is not drawn yet, so its
+       cost is still to be measured against the 1.5 times allowed.
+     - ``dc`` at slow takes 13 s of CPU against 753 s, and at typical and 2.7 V 5.6 s against
+       359 s, with the figures unchanged within solver tolerance. ``step`` at typical with the
+       new drivers took 7.9 minutes of wall time against 8.7 minutes for the previous drive, run side
+       by side on the same machine.

@@ -480,3 +480,32 @@ Attempts that did not mend it:
   operating point and lost the servo (67.4 %). It does not happen at the bench's 1e-4, but a point
   that still falls back can land on the other solution of the dc equations.
 
+
+Undershoot after the 56 to 8 step
+---------------------------------
+
+The LNA current undershoots its final value by 12.9 % after the 56 to 8 step and overshoots by
+4.0 % after 8 to 56 at typical, against the 5 % of the two stretch rows (``step``, logic
+co-simulated). The servo is a type-2 loop, two integrators with the PI zero, so it follows the
+code ramp with no steady error but overshoots where the ramp stops, and the LNA current, an
+exponential of the base voltage, turns the same base-voltage overshoot into a larger relative
+error at code 8 than at code 56. Three attempts at typical, scratch copies of the circuit
+(``signoff sim signoff/servo.toml loop step --corner tt``):
+
+- C_F from 5 to 20 pF, to slow the LNA's base filter toward the replica's. The undershoot grew to
+  14.2 % and the overshoot to 4.3 %, and the phase margin at code 0 fell from 58.9 to 53.0 degrees,
+  because C_F loads the OTA output inside the loop. The LNA's lead on the replica is not what sets
+  the undershoot.
+- C_f from 1 to 0.6 pF, which raises the crossover to 1.47 and 1.78 MHz at codes 0 and 63 (1.03
+  and 1.12 MHz before). The undershoot fell to 9.0 % and the overshoot to 2.6 %, with 58.1 degrees
+  of margin, the best figure. C_f of 0.6 pF is the plan's least value for the collector's excursion
+  during a ramp at 125 C.
+- C_f at 0.6 pF with C_c from 18 to 30 pF and R_z from 31 to 18.6 kohm, which keeps the crossover
+  (0.91 and 1.08 MHz) and the zero. The undershoot was 12.5 %, as before, so the crossover and not
+  the replica's base time constant sets it.
+
+The undershoot falls with the crossover, and 5 % would need a crossover of about 2.5 to 3 MHz.
+The replica's own Miller loop, 11 MHz at code 0 and 125 C, must stay five times above the
+crossover, which caps it near 2.2 MHz. The loop is left as it was signed off, because no binding
+row needs a change, and the stretch row step_undershoot stays missed with 9.0 % as its best
+figure.

@@ -126,99 +126,37 @@ Python model with a transistor-level run at the same corner. Every bench loads t
 test load: the core's 25 LNA units as a common-emitter stage with L_E of 0.1 nH and 0.15 ohm, L_C
 of 4 nH and 6 ohm, and 10 pF to a 50 ohm source and to a 50 ohm load.
 
-The values come from the CI run of c98f579 (``.ci/run`` on a clean clone, which calls
-``signoff run signoff/servo.toml``), and ``tools/datasheet_table.py`` (``make datasheet-table``)
-writes the table from its spec/values.csv. signoff calls every
+The values come from a CI run of 8bee52b (``.ci/run`` on a clean clone with an empty HOME, which
+calls ``make signoff`` and so ``signoff run signoff/servo.toml``), and ``tools/datasheet_table.py``
+(``make datasheet-table``) writes the table from its spec/values.csv. signoff calls every
 transistor-level row "schematic" because the DAC, OTA, limiter and drivers come from their
 schematics, and the table names the extracted core beside them.
 
 .. include:: datasheet_table.rst
 
 The row accuracy_mismatch is unmet and out of reach with the kit's npn13G2 mismatch model, which
-draws each instance's area with a 10 % sigma whatever its size. The whole circuit gives 29.5, 28.9
+draws each instance's area with a 10 % sigma whatever its size. The whole circuit gives 30.1, 29.5
 and 31.0 % at mean plus 3 sigma at tt, slow and fast, with 23.6, 23.0 and 24.2 % in the worst
-sample and a smallest step of 0.79 LSB (30 fixed-seed samples a corner in the CI run of c98f579,
-extracted core, computed from the samples' run logs). Sample 24 at tt and at slow gives no value, because ngspice stops
-at a dummy unit of the drawn core (doc/failures.rst), so those corners count 29 samples and the
-table above shows no value for the row. The replica-to-LNA ratio alone then
-spreads by 34 % at mean plus 3 sigma with one replica unit, and by 13.5 % with four replica units
-and 100 LNA units, the best figure of three recorded attempts (doc/failures.rst). Meeting 6 % would
-need 26 replica units and 650 LNA units. The model's record over 200 samples at each corner gives
-26.5 % at tt, 26.1 % at slow and 27.2 % at fast for the worst code, at mean plus 3 sigma, and no
-sample that loses monotonicity (``make model-records``, model). The design stays with one replica
-unit, which keeps the LNA at its intended current density. If your application needs the
-specified accuracy with mismatch, trim the LNA current once at test with the code.
+sample and a smallest step of 0.79 LSB (30 fixed-seed samples a corner, every one with a value, in
+the CI run of 8bee52b, extracted core, worst sample and step read from the samples' run logs). The
+replica-to-LNA ratio alone spreads by 34 % at mean plus 3 sigma with one replica unit, and by
+13.5 % with four replica units and 100 LNA units, the best figure of three recorded attempts
+(doc/failures.rst). Meeting 6 % would need 26 replica units and 650 LNA units. The model's record
+over 200 samples at each corner gives 26.5 % at tt, 26.1 % at slow and 27.2 % at fast for the worst
+code, at mean plus 3 sigma, and no sample that loses monotonicity (``make model-records``, model).
+The design stays with one replica unit, which keeps the LNA at its intended current density. If
+your application needs the specified accuracy with mismatch, trim the LNA current once at test
+with the code.
 
-Beyond the specification's rows, signoff/servo.toml holds the project's own rows, all met in the
-same CI run at tt, slow and fast:
+Beyond the specification's rows, signoff/servo.toml holds the project's own rows, from the same
+CI run. ``tools/datasheet_table.py`` writes this table too. Rows marked stretch gate nothing.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - tt
-     - slow
-     - fast
-     - Bench
-   * - hv_stress_step, the largest voltage across an sg13_hv device pair, whole circuit
-     - 3.3 V
-     - 2.54 V
-     - 2.53 V
-     - 2.97 V
-     - step
-   * - hv_stress_ramp, the same during the 10 us supply ramp
-     - 3.3 V
-     - 2.54 V
-     - 2.43 V
-     - 2.97 V
-     - ramp
-   * - hv_stress_order, the same with VCC held off for 20 us
-     - 3.3 V
-     - 2.75 V
-     - 2.67 V
-     - 3.19 V
-     - order
-   * - rppd_noise_known_answer, a lone rppd's noise against 4kTR
-     - 1 %
-     - 8.8e-5 %
-     - 9.3e-5 %
-     - 8.2e-5 %
-     - noise_rppd
-   * - drive_crossing_rising, the lower line of any switch pair while the code rises
-     - 10 % of VDDD
-     - 2.90 %
-     - 2.41 %
-     - 3.80 %
-     - step
-   * - drive_crossing_falling, the same while the code falls
-     - 10 % of VDDD
-     - 3.32 %
-     - 2.59 %
-     - 4.45 %
-     - step
-   * - limiter_release_collector, collector peak through hold, release and a late VCC
-     - 1.5 V
-     - 1.284 V
-     - 1.265 V
-     - 1.312 V
-     - limiter_block
-   * - limiter_light_load_collector, highest collector at fixed loads of 10 nA to 200 uA
-     - 1.5 V
-     - 1.307 V
-     - 1.300 V
-     - 1.311 V
-     - limiter_load
-   * - limiter_light_load_swing, collector swing at those loads at -40, 27 and 125 C
-     - 10 mV
-     - 0 mV
-     - 0 mV
-     - 0 mV
-     - limiter_load
+.. include:: datasheet_own_table.rst
 
 The transistor-level rows come from the schematic of the DAC, OTA, limiter and drivers with the
-extracted core where the bench includes it; limiter_block and limiter_load hold the limiter alone
-with a DAC copy, and noise_rppd is a lone resistor.
+extracted core where the bench includes it. limiter_block and limiter_load hold the limiter alone
+with a DAC copy, drivers holds the drivers into the DAC's switch gates, and noise_rppd is a lone
+resistor.
 
 Current and error
 -----------------
@@ -226,7 +164,7 @@ Current and error
 .. image:: current_error.png
 
 LNA current and its error against the code at the three corners (``dc`` bench, extracted core,
-``make datasheet``). The error stays within 0.6 % of the code at every corner without mismatch.
+CI run of 8bee52b). The error stays within 0.6 % of the code at every corner without mismatch.
 The largest terms are the R_ER temperature coefficient (rsil against the flat test load), the
 avalanche difference between replica and LNA, and the DAC (the model's split in ``model/``).
 
@@ -236,10 +174,55 @@ Step response
 .. image:: step.png
 
 LNA current for the code step from 8 to 56 and back at typical, with the logic co-simulated
-(``step`` bench, extracted core). The logic steps the code one LSB a clock, so the full-scale
-step of 63 codes takes 3.15 us of ramp, and the 48-code step 2.4 us. The current stays within
-1 % of its final value from 2.9 us after the code changes at typical, 3.4 us at slow and 2.7 us at
-fast.
+(``step`` bench, extracted core, CI run of 8bee52b). The logic steps the code one LSB a clock, so
+the full-scale step of 63 codes takes 3.15 us of ramp, and the 48-code step 2.4 us (48 clocks each
+way at every corner). The current stays within 1 % of its final value from the times below after
+the code changes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Settling after 8 to 56
+     - 3.35 us
+     - 3.57 us
+     - 3.18 us
+   * - Settling after 56 to 8
+     - 3.76 us
+     - 4.07 us
+     - 3.48 us
+   * - Overshoot after 8 to 56, % of the final current
+     - 4.0 %
+     - 4.4 %
+     - 3.6 %
+   * - Undershoot after 56 to 8, % of the final current
+     - 12.9 %
+     - 13.7 %
+     - 12.4 %
+
+The servo is a type-2 loop, so it follows the code ramp without a steady error but overshoots
+where the ramp stops. The LNA current, an exponential of the base voltage, turns that into a larger
+relative error at code 8 than at code 56. The undershoot misses the 5 % of its stretch row. A faster
+loop lowers it (9.0 % with C_f of 0.6 pF at typical), but the replica's own Miller loop caps the
+crossover below what 5 % needs (doc/failures.rst).
+
+During a ramp the current never falls more than 0.003 LSB below its running peak while the code
+rises, nor rises more than 0.005 LSB above its running low while it falls, at any corner.
+
+Switch drive
+------------
+
+One register a bit drives both gate lines of that bit's switch pair. Each line's driver is a NOR of
+its input and an RC-delayed copy of it, so a line falls at once and rises about 1 ns later. The
+switch that turns on conducts before the other turns off, whichever way the bit changes, and both
+conduct only for that overlap (0.92 to 0.94 ns at tt, 1.29 to 1.38 ns at slow and 0.72 to 0.77 ns
+at fast, ``drivers`` bench). The overlap ends by itself, so you may stop CLK in either state. With
+CLK held high for 20 us just after the 31 to 32 edge of an 8 to 56 ramp, and low for 20 us after
+the edge to code 44, the current holds within 0.41 and 0.49 % of codes 32 and 44 at every corner,
+and the ramp ends within 0.55 % of code 56 once the clock runs again (``clock_stop``).
 
 Loop gain
 ---------
@@ -247,7 +230,7 @@ Loop gain
 .. image:: loop.png
 
 Servo loop gain and phase at codes 0 and 63 at typical (``loop`` bench, extracted core, double
-injection at the OTA output). The crossover sits near 1 MHz at every code and corner, with a
+injection at the OTA output, CI run of 8bee52b). The crossover sits near 1 MHz at every code and corner, with a
 phase margin of 54 degrees or more.
 
 Bias noise
@@ -323,10 +306,9 @@ Open items
 signoff/pending lists every open item with its reason. Besides accuracy_mismatch, three items
 stand there, each with its recorded attempts in doc/failures.rst:
 
-- ``ci-time``: CI takes more than the 30 minutes planned on 8 cores, because every dc run at the
-  slow corner is solved code by code by gmin stepping from zero. ngspice's continuation from one
-  code to the next fails there whenever the kit's HBT model is mapped to -20 C or below.
-- ``step-time``: the whole-circuit ``step`` run takes about 8 minutes of CPU at typical, not 2.
+- ``step-time``: the whole-circuit ``step`` run takes about 8 minutes at typical and 14 minutes at
+  slow, not the 2 minutes planned. CI as a whole took 17.9 minutes on 8 cores for 8bee52b.
+- ``step-undershoot``: the stretch row step_undershoot is missed (12.4 to 13.7 % against 5 %).
 - ``crossing-ota-op``: the block bench ``ota_block`` of ``make crossings`` finds no operating
   point for its open-loop sweep at ss MOS with bcs passives; the whole servo's ``loop`` at that
   crossing converges with 58.4 degrees (doc/crossings.rst).

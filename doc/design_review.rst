@@ -253,7 +253,7 @@ clean-clone CI run named in the datasheet.
      - One threshold for every input bridge, in_low = in_high = VDDD/2.
      - ``step`` reads the code from the switch lines and prints the clocks of each 48-code ramp,
        with the own rows ramp_clocks_rising and ramp_clocks_falling (47.5 to 48.5) at every
-       corner: 48.0 and 48.0 at tt, with 3.76 us of settling.
+       corner: 48.0 each way at tt, slow and fast, with 3.76, 4.07 and 3.48 us of settling.
    * - D2
      - CLK held high just after the 31 to 32 edge. The half-cycle overlap ended only at the next
        falling edge, so every changing bit sent its current to the dump and the LNA held 1.06 mA
@@ -263,8 +263,9 @@ clean-clone CI run named in the datasheet.
        once and rises after an RC delay of about 1 ns, so the overlap ends without a clock edge.
      - ``clock_stop`` holds CLK high for 20 us after the 31 to 32 edge and low for 20 us after
        the edge to code 44, with the own rows clock_stop_high, clock_stop_low and
-       clock_stop_final at 1 % at every corner: 0.19, 0.25 and 0.30 % at tt, at codes 32, 44
-       and 56. The RTL bench checks that DB is the complement of D at every instant.
+       clock_stop_final at 1 % at every corner: 0.19, 0.25 and 0.30 % at tt, 0.41, 0.49 and
+       0.55 % at slow, and 0.00, 0.06 and 0.13 % at fast, at codes 32, 44 and 56. The RTL bench
+       checks that DB is the complement of D at every instant.
    * - D3
      - The 25 ns overlap at the 31 to 32 step pulled the LNA current 0.42 mA below its running
        peak mid-ramp.
@@ -272,7 +273,7 @@ clean-clone CI run named in the datasheet.
      - Overlap of 0.5 to 2 ns in the drivers (D7).
      - ``step`` prints the largest fall below the running peak in the rising ramps and the largest
        rise above the running low in the falling ramp, with own rows at 1 LSB at every corner:
-       0.002 and 0.005 LSB at tt. The same measure on a scratch copy of the previous drive gave
+       0.0023 and 0.0045 LSB or less at tt, slow and fast. The same measure on a scratch copy of the previous drive gave
        5.61 and 1.11 LSB.
    * - D4
      - The LNA current overshoots by 4.0 % after 8 to 56 and undershoots by 12 % after 56 to 8,
@@ -280,8 +281,10 @@ clean-clone CI run named in the datasheet.
      - low
      - The datasheet states both at every corner. No binding row needs a loop change, so the
        loop stays as it is.
-     - ``step`` prints overshoot_pct and undershoot_pct with stretch rows at 5 %: 4.03 and
-       12.9 % at tt. The undershoot stretch row is missed and listed in ``signoff/pending``.
+     - ``step`` prints overshoot_pct and undershoot_pct with stretch rows at 5 %: 4.0, 4.4 and
+       3.6 % and 12.9, 13.7 and 12.4 % at tt, slow and fast. The undershoot stretch row is missed
+       after three recorded attempts on C_F, C_f and the OTA's compensation (doc/failures.rst)
+       and listed in ``signoff/pending``.
    * - D5
      - A drawn DAC in whole units of one geometry cannot give the 19:63 ratio of the LSB to IREF.
        Three units a reference put code 63 10 % high.

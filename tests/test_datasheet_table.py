@@ -39,6 +39,13 @@ def test_margin_of_a_range_is_to_the_nearer_end():
     assert datasheet_table.limit_text(row) == "47.5 to 48.5"
 
 
+def test_block_bench_without_the_core_is_schematic():
+    drive = {"name": "drive_overlap_min", "figure": "drivers.overlap_min_ns", "min": 0.5}
+    step = {"name": "ramp_glitch_rising", "figure": "step.glitch_up_lsb", "max": 1}
+    assert datasheet_table.source(drive, ["schematic"]) == "schematic"
+    assert datasheet_table.source(step, ["schematic"]) == "extracted core, other blocks schematic"
+
+
 def test_row_without_a_limit_fails():
     with pytest.raises(datasheet_table.TableError):
         datasheet_table.margin({"name": "ramp_clocks_rising"}, 48)

@@ -7,6 +7,8 @@ from pathlib import Path
 CORNERS = ("tt", "slow", "fast")
 MODEL_ROWS = {"model_agreement"}
 LOGIC_ROWS = {"logic_bench", "logic_reset", "logic_slack", "logic_violations"}
+# benches that hold a block without the core
+CORELESS_BENCHES = {"drivers", "limiter_block", "limiter_load", "noise_rppd"}
 
 
 class TableError(Exception):
@@ -70,6 +72,8 @@ def source(row, netlists):
         return "logic (Icarus, OpenROAD)"
     if not netlists:
         return "no value"
+    if row.get("figure", "").split(".")[0] in CORELESS_BENCHES:
+        return "schematic"
 
     # signoff says schematic when any block comes from its schematic, and the core is always extracted
     names = {"schematic": "extracted core, other blocks schematic"}

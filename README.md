@@ -63,48 +63,52 @@ direction, and the cascode drain is never left without a path.
 
 doc/datasheet.rst is the datasheet: the pin table, operating conditions, every specification row
 at every corner with its margin, the main curves, what you must match in the LNA, and the
-start-up sequence. The summary below comes from the CI run of c98f579 (`.ci/run` on a clean
-clone, which calls `signoff run signoff/servo.toml`; its spec/values.csv and run logs), with the
-bench named in the table. The drawn core is simulated from its extracted netlist
-(capacitance only) and every other block from its schematic. Every bench loads the IP with the
-test load (L_E 0.1 nH and 0.15 ohm, L_C 4 nH and 6 ohm, 10 pF to a 50 ohm source and to a 50 ohm
-load). The corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, passives and HBT wcs) and fast
-(ff, 3.6 V, 125 C, bcs).
+start-up sequence. The summary below comes from a CI run of 8bee52b (`.ci/run` on a clean clone
+with an empty HOME, which calls `make signoff`; its spec/values.csv and run logs), with the bench
+named in the table. The drawn core is simulated from its extracted netlist (capacitance only) and
+every other block from its schematic. Every bench loads the IP with the test load (L_E 0.1 nH and
+0.15 ohm, L_C 4 nH and 6 ohm, 10 pF to a 50 ohm source and to a 50 ohm load). The corners are tt
+(3.3 V, 27 C), slow (ss, 2.7 V, -40 C, passives and HBT wcs) and fast (ff, 3.6 V, 125 C, bcs).
 
 | Figure | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
 | Current error, worst of 64 codes | 0.32 % | 0.58 % | 0.15 % | 6 % | dc |
-| Current error with mismatch, mean plus 3 sigma of 29 or 30 samples | 29.5 % | 28.9 % | 31.0 % | 6 %, out of reach | dc |
-| Smallest step between codes, worst of 29 or 30 mismatch samples | 0.79 LSB | 0.79 LSB | 0.79 LSB | above 0 | dc |
+| Current error with mismatch, mean plus 3 sigma of 30 samples | 30.1 % | 29.5 % | 31.0 % | 6 %, out of reach | dc |
+| Smallest step between codes, worst of 30 mismatch samples | 0.79 LSB | 0.79 LSB | 0.79 LSB | above 0 | dc |
 | Current change over 2.7 to 3.6 V | 0.022 % | 0.023 % | 0.020 % | 1 % | supply |
 | Current drift over -40 to 125 C | 0.75 % | 0.59 % | 0.90 % | 3 % | drift |
 | Phase margin, worst of codes 0 and 63 | 58.9 deg | 62.1 deg | 54.6 deg | 50 deg | loop |
-| Crossover at codes 0 and 63 | 1.03, 1.12 MHz | 0.99, 1.04 MHz | 1.02, 1.19 MHz | | loop |
 | Bias noise at LNA_B, 600 MHz | 0.140 nV/rtHz | 0.116 nV/rtHz | 0.172 nV/rtHz | 0.3 nV/rtHz | noise |
 | Collector peak, 10 us supply ramp | 1.300 V | 1.311 V | 1.310 V | 1.5 V | ramp |
 | Current error after the ramp | 0.33 % | 0.58 % | 0.16 % | 6 % | ramp |
-| Whole circuit: error at codes 8, 56, 8 and 63 | 0.33 % | 0.57 % | 0.15 % | 6 % | step |
-| Whole circuit: settling, 8 to 56 and back | 2.87 us | 3.38 us | 2.71 us | 5 us | step |
+| Whole circuit: error at codes 8, 56, 8 and 63 | 0.33 % | 0.56 % | 0.15 % | 6 % | step |
+| Whole circuit: settling, 8 to 56 and back | 3.76 us | 4.07 us | 3.48 us | 5 us | step |
 | Whole circuit: supply current at code 63 | 298 uA | 298 uA | 299 uA | 550 uA (tt) | step |
+| Model against transistors, error at code 32 | 0.010 pp | 0.011 pp | 0.006 pp | 1.5 pp | model |
+| Clocks taken by the 48-code ramps, up and down (own row) | 48.0, 48.0 | 48.0, 48.0 | 48.0, 48.0 | 47.5 to 48.5 | step |
+| Fall below the running peak in a rising ramp (own row) | 0.002 LSB | 0.002 LSB | 0.001 LSB | 1 LSB | step |
+| Rise above the running low in a falling ramp (own row) | 0.005 LSB | 0.004 LSB | 0.004 LSB | 1 LSB | step |
+| Overshoot after 8 to 56 (stretch) | 4.0 % | 4.4 % | 3.6 % | 5 % | step |
+| Undershoot after 56 to 8 (stretch, missed) | 12.9 % | 13.7 % | 12.4 % | 5 % | step |
+| Current with CLK held high 20 us mid-ramp, against its code (own row) | 0.19 % | 0.41 % | 0.00 % | 1 % | clock_stop |
+| Current with CLK held low 20 us mid-ramp, against its code (own row) | 0.25 % | 0.49 % | 0.06 % | 1 % | clock_stop |
+| Overlap of a switch pair's lines (own rows) | 0.92 to 0.94 ns | 1.29 to 1.38 ns | 0.72 to 0.77 ns | 0.5 to 2 ns | drivers |
+| Lower line of a switch pair, code rising and falling (own rows) | 0.56, 0.82 % | 0.49, 0.66 % | 0.72, 1.14 % | 10 % of VDDD | step |
 | Largest voltage across an hv device pair, whole circuit | 2.54 V | 2.53 V | 2.97 V | 3.3 V | step |
 | Largest voltage across an hv device pair, supply ramp | 2.54 V | 2.43 V | 2.97 V | 3.3 V | ramp |
 | Largest voltage across an hv device pair, VCC held off 20 us | 2.75 V | 2.67 V | 3.19 V | 3.3 V | order |
-| Model against transistors, error at code 32 | 0.010 pp | 0.011 pp | 0.006 pp | 1.5 pp | model |
-| Lower line of a switch pair, code rising (own row) | 2.90 % | 2.41 % | 3.80 % | 10 % of VDDD | step |
-| Lower line of a switch pair, code falling (own row) | 3.32 % | 2.59 % | 4.45 % | 10 % of VDDD | step |
 | Collector peak through hold, release and late VCC (own row) | 1.284 V | 1.265 V | 1.312 V | 1.5 V | limiter_block |
 | Highest collector, fixed loads 10 nA to 200 uA (own row) | 1.307 V | 1.300 V | 1.311 V | 1.5 V | limiter_load |
 | Collector swing at those loads (own row) | 0 mV | 0 mV | 0 mV | 10 mV | limiter_load |
 | rppd noise against 4kTR (own row) | 8.8e-5 % | 9.3e-5 % | 8.2e-5 % | 1 % | noise_rppd |
 
-The mismatch figures come from the 30 fixed-seed samples of `signoff run signoff/servo.toml`. Sample
-24 at tt and at slow stops in the dc sweep at a dummy unit of the drawn core and gives no value, so
-those corners count 29 samples (doc/failures.rst). The logic's self-checking bench and reset test
-(`logic`) print 0 failures and 0 unknown outputs,
-and the flow (`flow`) routes servo_ctrl with no violation and a worst slack of 0.169 ns (hold, fast
-corner), with setup slack of 8.95 ns at slow. The accuracy row with mismatch is out of reach with
-the kit's HBT mismatch model (doc/failures.rst). signoff/pending lists every open item with its
-reason.
+The mismatch figures come from the 30 fixed-seed samples of `signoff run signoff/servo.toml`, and
+every sample gives a value at every corner. The logic's self-checking bench and reset test
+(`logic`) print 0 failures and 0 unknown outputs, and the flow (`flow`) routes servo_ctrl with no
+violation and a worst slack of 0.161 ns (hold, fast corner), with setup slack of 9.05 ns at slow.
+The accuracy row with mismatch is out of reach with the kit's HBT mismatch model
+(doc/failures.rst). signoff/pending lists every open item with its reason. That CI run took
+17.9 minutes on 8 cores.
 
 ## Using it
 

@@ -7,7 +7,9 @@ that those corners leave out: the slow corner at 3.6 V, the fast corner at 2.7 V
 extreme with the passives and HBT at the other, and the skewed MOS corners at 125 C. They come
 from the schematic (the core extracted) and were made by ``make crossings``, which runs
 ``tools/crossings.sh`` with the corners of ``crossings/servo_crossings.toml``, on the design with
-the cascoded OTA output and the diode-tied DAC dump.
+the cascoded OTA output and the diode-tied DAC dump. The ``dac_block``, ``ota_block``,
+``limiter_block`` and ``ramp`` runs predate the delayed-rise drivers and the one-register logic and
+were not repeated with them; the ``drivers`` runs below were made with them.
 
 The DAC, limiter and drivers keep their function at every crossing, and the IP starts after the
 supply ramp within 1.2 % of its code with the collector at 1.32 V or less. No terminal pair of an

@@ -273,11 +273,13 @@ clean-clone CI run named in the datasheet.
      - Overlap of 0.5 to 2 ns in the drivers (D7).
      - ``step`` prints the largest fall below the running peak in the rising ramps and the largest
        rise above the running low in the falling ramp, with own rows at 1 LSB at every corner:
-       0.0023 and 0.0045 LSB or less at tt, slow and fast. The same measure on a scratch copy of the previous drive gave
-       5.61 and 1.11 LSB.
+       0.0023 and 0.0045 LSB or less at tt, slow and fast. The same measure on a scratch copy of
+       the previous drive gave 5.61 and 1.11 LSB.
    * - D4
      - The LNA current overshoots by 4.0 % after 8 to 56 and undershoots by 12 % after 56 to 8,
-       because the LNA base filter is far faster than the replica's.
+       which the review put down to the LNA base filter being far faster than the replica's.
+       The attempts below show that the type-2 loop's overshoot where the ramp stops sets it, and
+       a larger C_F made it worse.
      - low
      - The datasheet states both at every corner. No binding row needs a loop change, so the
        loop stays as it is.

@@ -494,7 +494,7 @@ error at code 8 than at code 56. Three attempts at typical, scratch copies of th
 
 - C_F from 5 to 20 pF, to slow the LNA's base filter toward the replica's. The undershoot grew to
   14.2 % and the overshoot to 4.3 %, and the phase margin at code 0 fell from 58.9 to 53.0 degrees,
-  because C_F loads the OTA output inside the loop. The LNA's lead on the replica is not what sets
+  because C_F loads the OTA output inside the loop. The LNA running ahead of the replica does not set
   the undershoot.
 - C_f from 1 to 0.6 pF, which raises the crossover to 1.47 and 1.78 MHz at codes 0 and 63 (1.03
   and 1.12 MHz before). The undershoot fell to 9.0 % and the overshoot to 2.6 %, with 58.1 degrees

@@ -132,7 +132,9 @@ items:
 
     make signoff
 
-.ci/run installs the system packages that CI needs and runs `make signoff`.
+It runs `make check`, then `signoff run signoff/core.toml` and `signoff run
+signoff/servo.toml` with build/venv/bin first on PATH. .ci/run installs the system packages
+that CI needs and runs the same steps.
 
 ## Documents
 

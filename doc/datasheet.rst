@@ -126,8 +126,8 @@ Python model with a transistor-level run at the same corner. Every bench loads t
 test load: the core's 25 LNA units as a common-emitter stage with L_E of 0.1 nH and 0.15 ohm, L_C
 of 4 nH and 6 ohm, and 10 pF to a 50 ohm source and to a 50 ohm load.
 
-The values come from a CI run of 8bee52b (``.ci/run`` on a clean clone with an empty HOME, which
-calls ``make signoff`` and so ``signoff run signoff/servo.toml``), and ``tools/datasheet_table.py``
+The values come from a CI run of 3fc8e21 (``.ci/run`` on a clean clone with an empty HOME, which
+runs ``make check`` and then ``signoff run signoff/servo.toml``), and ``tools/datasheet_table.py``
 (``make datasheet-table``) writes the table from its spec/values.csv. signoff calls every
 transistor-level row "schematic" because the DAC, OTA, limiter and drivers come from their
 schematics, and the table names the extracted core beside them.
@@ -138,7 +138,7 @@ The row accuracy_mismatch is unmet and out of reach with the kit's npn13G2 misma
 draws each instance's area with a 10 % sigma whatever its size. The whole circuit gives 30.1, 29.5
 and 31.0 % at mean plus 3 sigma at tt, slow and fast, with 23.6, 23.0 and 24.2 % in the worst
 sample and a smallest step of 0.79 LSB (30 fixed-seed samples a corner, every one with a value, in
-the CI run of 8bee52b, extracted core, worst sample and step read from the samples' run logs). The
+the CI run of 3fc8e21, extracted core, worst sample and step read from the samples' run logs). The
 replica-to-LNA ratio alone spreads by 34 % at mean plus 3 sigma with one replica unit, and by
 13.5 % with four replica units and 100 LNA units, the best figure of three recorded attempts
 (doc/failures.rst). Meeting 6 % would need 26 replica units and 650 LNA units. The model's record
@@ -164,7 +164,7 @@ Current and error
 .. image:: current_error.png
 
 LNA current and its error against the code at the three corners (``dc`` bench, extracted core,
-CI run of 8bee52b). The error stays within 0.6 % of the code at every corner without mismatch.
+CI run of 3fc8e21). The error stays within 0.6 % of the code at every corner without mismatch.
 The largest terms are the R_ER temperature coefficient (rsil against the flat test load), the
 avalanche difference between replica and LNA, and the DAC (the model's split in ``model/``).
 
@@ -174,7 +174,7 @@ Step response
 .. image:: step.png
 
 LNA current for the code step from 8 to 56 and back at typical, with the logic co-simulated
-(``step`` bench, extracted core, CI run of 8bee52b). The logic steps the code one LSB a clock, so
+(``step`` bench, extracted core, CI run of 3fc8e21). The logic steps the code one LSB a clock, so
 the full-scale step of 63 codes takes 3.15 us of ramp, and the 48-code step 2.4 us (48 clocks each
 way at every corner). The current stays within 1 % of its final value from the times below after
 the code changes.
@@ -230,8 +230,8 @@ Loop gain
 .. image:: loop.png
 
 Servo loop gain and phase at codes 0 and 63 at typical (``loop`` bench, extracted core, double
-injection at the OTA output, CI run of 8bee52b). The crossover sits near 1 MHz at every code and corner, with a
-phase margin of 54 degrees or more.
+injection at the OTA output, CI run of 3fc8e21). The crossover sits near 1 MHz at every code and
+corner, with a phase margin of 54 degrees or more.
 
 Bias noise
 ----------
@@ -307,7 +307,7 @@ signoff/pending lists every open item with its reason. Besides accuracy_mismatch
 stand there, each with its recorded attempts in doc/failures.rst:
 
 - ``step-time``: the whole-circuit ``step`` run takes about 8 minutes at typical and 14 minutes at
-  slow, not the 2 minutes planned. CI as a whole took 17.9 minutes on 8 cores for 8bee52b.
+  slow, not the 2 minutes planned. CI as a whole took 18.6 minutes on 8 cores for 3fc8e21.
 - ``step-undershoot``: the stretch row step_undershoot is missed (12.4 to 13.7 % against 5 %).
 - ``crossing-ota-op``: the block bench ``ota_block`` of ``make crossings`` finds no operating
   point for its open-loop sweep at ss MOS with bcs passives; the whole servo's ``loop`` at that

@@ -63,9 +63,9 @@ direction, and the cascode drain is never left without a path.
 
 doc/datasheet.rst is the datasheet: the pin table, operating conditions, every specification row
 at every corner with its margin, the main curves, what you must match in the LNA, and the
-start-up sequence. The summary below comes from a CI run of 8bee52b (`.ci/run` on a clean clone
-with an empty HOME, which calls `make signoff`; its spec/values.csv and run logs), with the bench
-named in the table. The drawn core is simulated from its extracted netlist (capacitance only) and
+start-up sequence. The summary below comes from a CI run of 3fc8e21 (`.ci/run` on a clean clone
+with an empty HOME, which runs `make check` and `signoff run` on each configuration; its
+spec/values.csv and run logs), with the bench named in the table. The drawn core is simulated from its extracted netlist (capacitance only) and
 every other block from its schematic. Every bench loads the IP with the test load (L_E 0.1 nH and
 0.15 ohm, L_C 4 nH and 6 ohm, 10 pF to a 50 ohm source and to a 50 ohm load). The corners are tt
 (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, passives and HBT wcs) and fast (ff, 3.6 V, 125 C, bcs).
@@ -93,7 +93,7 @@ every other block from its schematic. Every bench loads the IP with the test loa
 | Current with CLK held high 20 us mid-ramp, against its code (own row) | 0.19 % | 0.41 % | 0.00 % | 1 % | clock_stop |
 | Current with CLK held low 20 us mid-ramp, against its code (own row) | 0.25 % | 0.49 % | 0.06 % | 1 % | clock_stop |
 | Overlap of a switch pair's lines (own rows) | 0.92 to 0.94 ns | 1.29 to 1.38 ns | 0.72 to 0.77 ns | 0.5 to 2 ns | drivers |
-| Lower line of a switch pair, code rising and falling (own rows) | 0.56, 0.82 % | 0.49, 0.66 % | 0.72, 1.14 % | 10 % of VDDD | step |
+| Lower line of a switch pair, code rising and falling (own rows) | 0.55, 0.82 % | 0.47, 0.66 % | 0.74, 1.14 % | 10 % of VDDD | step |
 | Largest voltage across an hv device pair, whole circuit | 2.54 V | 2.53 V | 2.97 V | 3.3 V | step |
 | Largest voltage across an hv device pair, supply ramp | 2.54 V | 2.43 V | 2.97 V | 3.3 V | ramp |
 | Largest voltage across an hv device pair, VCC held off 20 us | 2.75 V | 2.67 V | 3.19 V | 3.3 V | order |
@@ -108,7 +108,7 @@ every sample gives a value at every corner. The logic's self-checking bench and 
 violation and a worst slack of 0.161 ns (hold, fast corner), with setup slack of 9.05 ns at slow.
 The accuracy row with mismatch is out of reach with the kit's HBT mismatch model
 (doc/failures.rst). signoff/pending lists every open item with its reason. That CI run took
-17.9 minutes on 8 cores.
+18.6 minutes on 8 cores.
 
 ## Using it
 

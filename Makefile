@@ -50,14 +50,20 @@ $(BUILD)/logic/servo_ctrl.vvp: $(BUILD)/logic/servo_ctrl_gates.v
 
 logic: $(BUILD)/logic/servo_ctrl.vvp
 
-# draw the core and its picture
-$(BUILD)/layout/core.gds: layout/core.py
-	$(PYTHON_EXE) layout/core.py $@
+# draw the core and the DAC, and their pictures
+$(BUILD)/layout/%.gds: layout/%.py
+	$(PYTHON_EXE) layout/$*.py $@
 
-layout: $(BUILD)/layout/core.gds
+# extract the DAC and merge its parallel fingers for the servo's benches
+$(BUILD)/layout/dac_merged.spice: $(BUILD)/layout/dac.gds netlist/dac.spice tools/merge_parallel.py
+	signoff extract signoff/dac.toml dac
+	python3 tools/merge_parallel.py $(BUILD)/extracted/dac.spice $@
 
-layout-png: $(BUILD)/layout/core.gds
-	$(PYTHON_EXE) layout/core_png.py $< doc/core_layout.png
+layout: $(BUILD)/layout/core.gds $(BUILD)/layout/dac.gds $(BUILD)/layout/dac_merged.spice
+
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py $(BUILD)/layout/core.gds doc/core_layout.png
+	$(PYTHON_EXE) layout/png.py $(BUILD)/layout/dac.gds doc/dac_layout.png
 
 # write the hv stress includes of the transient benches
 hv: $(PYTHON_DEP)

@@ -9,7 +9,10 @@ from the schematic (the core extracted) and were made by ``make crossings``, whi
 ``tools/crossings.sh`` with the corners of ``crossings/servo_crossings.toml``, on the design with
 the cascoded OTA output and the diode-tied DAC dump. The ``dac_block``, ``ota_block``,
 ``limiter_block`` and ``ramp`` runs predate the delayed-rise drivers and the one-register logic and
-were not repeated with them; the ``drivers`` runs below were made with them.
+were not repeated with them; the ``drivers`` runs below were made with them. Every run below
+predates the drawn DAC and simulates the schematic DAC, whose widths gave the LSB at 19/63 of IREF.
+The drawn DAC's own row (signoff/dac.toml) covers tt, slow and fast, and its crossings were not
+run.
 
 The DAC, limiter and drivers keep their function at every crossing, and the IP starts after the
 supply ramp within 1.2 % of its code with the collector at 1.32 V or less. No terminal pair of an

@@ -509,3 +509,38 @@ The replica's own Miller loop, 11 MHz at code 0 and 125 C, must stay five times 
 crossover, which caps it near 2.2 MHz. The loop is left as it was signed off, because no binding
 row needs a change, and the stretch row step_undershoot stays missed with 9.0 % as its best
 figure.
+
+
+DAC simulated finger by finger
+------------------------------
+
+The drawn DAC's 209 unit fingers, 32 cascode and switch fingers, 4 bias devices and 4 dummies
+come out of Magic as 249 MOS devices, one a finger. With that netlist in the servo's benches:
+
+- dc at typical, nominal only: the operating point at code 0 failed in dynamic and true gmin
+  stepping, source stepping and the transient operating point, and the run was void after 292 s
+  of CPU (7 s before).
+- dc at slow: the transient operating point rescued code 0, but on another state of the servo, and
+  code 0 read 11.4 % high while codes 1 to 63 read -0.5 to -1.2 %.
+- step at typical: stopped at the bench's 20-minute limit, 1200 s of CPU against 588 s.
+
+A scratch copy with the new schematic, every unit its own instance, failed the same operating
+point, so the parasitics are not the cause. In an operating-point deck at typical (the dc bench's
+circuit, one ``op``), the units of the reference alone or of the offset alone as separate instances
+converged in 2 s, as did four instances a net. Bit 4 alone, bit 5 alone, or bits 0 to 3, each as
+separate instances, failed. With the HBTs' self-heating off (selft=0) the separate units converged
+by source stepping in 21 s. None of these options brought the operating point: itl1 of 1000,
+gminsteps 100, gminfactor 3, a nodeset on VBP and VCASC, a nodeset of all 345 node voltages of the
+converged circuit with four instances a net, KLU (NaN at every node), pivtol 1e-15 with pivrel
+1e-2, rshunt 1e9, gmin 1e-14, abstol 1e-10 or 1e-11, reltol 1e-3, chgtol and vntol, trapezoidal
+integration. The cause was not isolated. The equations are those of the merged circuit, so the
+difference lies in how the solver treats many small identical devices, and the self-heating HBTs
+are part of it.
+
+Fix: the servo simulates the DAC from Magic's extraction with each set of identical fingers in
+parallel as one device with m (tools/merge_parallel.py, build/layout/dac_merged.spice). Every
+wiring capacitance stays. The kit divides the mismatch sigma of such a device by sqrt(m W L),
+which is the spread of the set's total current, so the bits keep their mismatch, but the units of
+a bit no longer vary against each other. The DAC's own bench gives the same figures from both
+netlists (worst code error 0.682218 % at typical from each). The LVS and the DAC's own row use
+Magic's netlist finger by finger.

@@ -1,14 +1,8 @@
 # Servo core layout
 
-import os
 import sys
 
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
-sys.path += [f"{KIT}/libs.tech/klayout/python",
-             f"{KIT}/libs.tech/klayout/python/pycell4klayout-api/source/python"]
-
-import klayout.db as db
-import sg13g2_pycell_lib  # registers the SG13_dev PCells
+from shapes import KIT, Drawing, db
 
 OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds"
 
@@ -34,39 +28,9 @@ BL_BOTTOM = -15.5
 F_BOTTOM = BL_BOTTOM - 3.5
 RING = (-7.0, -23.0, 55.4, 46.8)    # guard ring centre line
 
-layout = db.Layout()
-layout.technology_name = "sg13g2"
-top = layout.create_cell("core")
-
-LAYERS = {"activ": (1, 0), "psd": (14, 0), "cont": (6, 0),
-          "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0),
-          "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0)}
-LABELS = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25), "m5": (67, 25)}
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
-
-
-def box(name, x1, y1, x2, y2):
-    top.shapes(layer[name]).insert(db.DBox(x1, y1, x2, y2))
-
-
-def label(name, text, x, y):
-    top.shapes(layout.layer(*LABELS[name])).insert(db.DText(text, x, y))
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def cuts(name, x1, y1, x2, y2, size=0.19, pitch=0.48):
-    """Fill a region with square cuts, centred, as many as fit."""
-    count_x = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
-    count_y = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
-    start_x = snap((x1 + x2 - (count_x - 1) * pitch - size) / 2)
-    start_y = snap((y1 + y2 - (count_y - 1) * pitch - size) / 2)
-    for i in range(count_x):
-        for j in range(count_y):
-            x, y = start_x + i * pitch, start_y + j * pitch
-            box(name, x, y, x + size, y + size)
+drawing = Drawing("core")
+layout, top = drawing.layout, drawing.top
+box, label, cuts = drawing.box, drawing.label, drawing.cuts
 
 
 def stack(lower, upper, x1, y1, x2, y2):
@@ -329,6 +293,4 @@ for row in range(rows + 1):
     box("m1", array_east, low, x2, high)
 
 # Write the GDS
-os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
-layout.write(OUTPUT)
-print(f"wrote {OUTPUT}")
+drawing.write(OUTPUT)

@@ -196,6 +196,21 @@ def pmos_area_um2(line):
     return spice_number(sizes["w"]) * spice_number(sizes["l"]) * spice_number(sizes.get("m", "1")) * 1e12
 
 
+def source_area_um2(lines, drain_net):
+    """Gate area of the DAC's sources on drain_net, summed over its units."""
+    total = 0.0
+    for line in lines:
+        fields = line.split("$")[0].split()
+        if len(fields) < 6 or fields[5].lower() != "sg13_hv_pmos":
+            continue
+        drain, gate, source = (field.lower() for field in fields[1:4])
+        if gate == "vbp" and {drain, source} == {drain_net.lower(), "vdd"}:
+            total += pmos_area_um2(line)
+    if total == 0:
+        raise BenchError(f"no DAC source on {drain_net}")
+    return total
+
+
 def geometry(netlist):
     """Sizes that the model takes from the netlists: DAC sources, R_ER and C_F."""
     dac = subckt_lines(netlist, "dac")
@@ -207,10 +222,9 @@ def geometry(netlist):
     r_er = instance_sizes(resistors[0])
     c_f = instance_sizes(device_line(top, "XCF", "cap_cmim"))
     return {
-        "reference_area_um2": pmos_area_um2(device_line(dac, "XREF", "sg13_hv_pmos")),
-        "offset_area_um2": pmos_area_um2(device_line(dac, "XSRCOFF", "sg13_hv_pmos")),
-        "bit_areas_um2": [pmos_area_um2(device_line(dac, f"XSRC{bit}", "sg13_hv_pmos"))
-                          for bit in range(servo_model.BIT_COUNT)],
+        "reference_area_um2": source_area_um2(dac, "IREF"),
+        "offset_area_um2": source_area_um2(dac, "OFFSET"),
+        "bit_areas_um2": [source_area_um2(dac, f"SOURCE{bit}") for bit in range(servo_model.BIT_COUNT)],
         "r_er": f"w={r_er['w']} l={r_er['l']}" + (f" m={r_er['m']}" if "m" in r_er else ""),
         "c_f": f"w={c_f['w']} l={c_f['l']}" + (f" m={c_f['m']}" if "m" in c_f else ""),
     }

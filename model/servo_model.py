@@ -10,8 +10,9 @@ BOLTZMANN = 1.380649e-23
 KELVIN_OFFSET = 273.15
 CODE_COUNT = 64
 BIT_COUNT = 6
-OFFSET_UNITS = 63
-BIT_UNITS = 19
+# code law: the offset carries I_REF and each LSB 19/63 of it
+OFFSET_SHARE = 63
+BIT_SHARE = 19
 LNA_UNITS = 25
 LNA_CURRENT_CODE0 = 0.25e-3
 LNA_STEP = 4.75e-3 / 63
@@ -105,7 +106,7 @@ def ideal_lna_current(code):
 
 
 def ideal_dac_current(code, reference_current):
-    return reference_current * (OFFSET_UNITS + BIT_UNITS * np.asarray(code)) / OFFSET_UNITS
+    return reference_current * (OFFSET_SHARE + BIT_SHARE * np.asarray(code)) / OFFSET_SHARE
 
 
 def code_bits(code):
@@ -118,9 +119,9 @@ def dac_current(code, offset_current, bit_currents):
 
 def unit_ratio_errors(offset_current, bit_currents, reference_current):
     """Offset and bit currents against their share of I_REF, in %."""
-    unit = reference_current / OFFSET_UNITS
-    offset = 100 * (offset_current / (OFFSET_UNITS * unit) - 1)
-    bits = [100 * (current / (BIT_UNITS * 2 ** bit * unit) - 1) for bit, current in enumerate(bit_currents)]
+    unit = reference_current / OFFSET_SHARE
+    offset = 100 * (offset_current / (OFFSET_SHARE * unit) - 1)
+    bits = [100 * (current / (BIT_SHARE * 2 ** bit * unit) - 1) for bit, current in enumerate(bit_currents)]
     return offset, bits
 
 

@@ -396,3 +396,20 @@ def test_spice_sizes_are_read_with_their_prefixes():
     assert run_model.pmos_area_um2("XSRC5 a b c d sg13_hv_pmos w=6u l=3u ng=1 m=32 $ bit 5") == near(576)
     with pytest.raises(run_model.BenchError):
         run_model.spice_number("3x")
+
+
+def test_dac_source_areas_add_up_over_units_in_either_netlist():
+    print("reading the bit 5 and reference areas from a schematic and a merged extraction")
+    schematic = ["XB5_01 SOURCE5 VBP VDD VDD sg13_hv_pmos w=2u l=3u ng=1",
+                 "XB5_02 SOURCE5 VBP VDD VDD sg13_hv_pmos w=2u l=3u ng=1",
+                 "XCAS5 COMMON5 VCASC SOURCE5 VDD sg13_hv_pmos w=192u l=1u ng=8",
+                 "XREF01 IREF VBP VDD VDD sg13_hv_pmos w=2u l=3u ng=1 $ 10 uA"]
+    extracted = ["X1 VDD VBP source5 VDD sg13_hv_pmos ad=6.8e-13 as=6.8e-13 w=2u l=3u m=96",
+                 "X8 source5 vcasc common5 VDD sg13_hv_pmos w=24u l=1u m=8",
+                 "X35 IREF VBP VDD VDD sg13_hv_pmos w=2u l=3u m=10"]
+    assert run_model.source_area_um2(schematic, "SOURCE5") == near(12)
+    assert run_model.source_area_um2(schematic, "IREF") == near(6)
+    assert run_model.source_area_um2(extracted, "SOURCE5") == near(576)
+    assert run_model.source_area_um2(extracted, "IREF") == near(60)
+    with pytest.raises(run_model.BenchError):
+        run_model.source_area_um2(extracted, "OFFSET")

@@ -1,12 +1,13 @@
-# Servo core layout picture
+# Layout picture
 
 import os
 import sys
 
 import klayout.lay as lay
 
-LAYOUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds"
-PICTURE = sys.argv[2] if len(sys.argv) > 2 else "doc/core_layout.png"
+if len(sys.argv) != 3:
+    sys.exit("usage: png.py LAYOUT.gds PICTURE.png")
+LAYOUT, PICTURE = sys.argv[1], sys.argv[2]
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 
 # Show the device and routing layers and the port names in the kit's colours

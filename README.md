@@ -27,7 +27,7 @@ present, then releases it slowly. The DAC dumps its unused current to ground.
 | Block | File | Contents |
 |---|---|---|
 | core | netlist/core.spice | Replica, 25 LNA units, R_F, R_BL with the C_F tap, R_BR, R_ER |
-| dac | netlist/dac.spice | Reference diode, cascode bias, 63-unit offset branch, bits of 19 x 2^k units |
+| dac | netlist/dac.spice | 209 unit fingers in a common-centroid array (reference and offset of 10 each, bit k of 3 x 2^k), cascodes, switch pairs, cascode bias |
 | ota | netlist/ota.spice | Two-stage Miller OTA with C_c and R_z, cascoded output stage, hold that closes the second stage on itself |
 | limiter | netlist/limiter.spice | Series NMOS, tracking gate bias, collector clamp, start-up hold |
 | servo_ctrl | rtl/servo_ctrl.sv | Code sampling, one-LSB-a-clock stepping, async reset to 0, one register a bit for both lines of its switch pair |
@@ -121,19 +121,19 @@ and prints a verdict as its last line. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Run the whole circuit at typical, with the synthesised logic co-simulated. This builds the logic
-and the core layout first:
+and both layouts first:
 
     make step
 
 Run the tests as CI does. This sets up its own Python environment in build/venv from
-requirements.txt, builds the logic and the core layout from source, compares the generated
-includes, runs the project's own tests, signs off the drawn core and the IP, and lists the open
-items:
+requirements.txt, builds the logic and both layouts from source, compares the generated
+includes, runs the project's own tests, signs off the drawn core, the drawn DAC and the IP, and
+lists the open items:
 
     make signoff
 
-It runs `make check`, then `signoff run signoff/core.toml` and `signoff run
-signoff/servo.toml` with build/venv/bin first on PATH. .ci/run installs the system packages
+It runs `make check`, then `signoff run` on signoff/core.toml, signoff/dac.toml and
+signoff/servo.toml with build/venv/bin first on PATH. .ci/run installs the system packages
 that CI needs and runs the same steps.
 
 ## Documents

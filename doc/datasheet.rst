@@ -276,6 +276,24 @@ with 9 dummies, with the R_F, R_BL and R_BR segments interleaved beside it. sign
 checks it with zero DRC errors, an LVS match and a capacitance-only extraction, and every
 transistor-level figure in this datasheet simulates that extracted netlist.
 
+Layout of the DAC
+-----------------
+
+.. image:: dac_layout.png
+
+The drawn DAC (``layout/dac.py``) places the 209 unit fingers of the reference, the offset branch
+and the six bits in an 11 x 19 common-centroid array with a ring of four dummies, the cascodes and
+switch pairs below it and the cascode bias beside them, in 112.5 x 139.4 um. Each unit is a
+2 x 3 um finger. The LSB has 3 units and the reference and the offset 10 each, so the drawn LSB is
+0.3 IREF where the code law asks for 19/63, and code 63 comes out 0.5 % low at every corner. That
+line joins the accuracy budget. The exact ratio would need 1323 fingers. signoff/dac.toml checks
+the block with zero DRC errors, an LVS match, a capacitance-only extraction (2532 fF of wiring) and
+its own row, dac_code_error, the DAC alone against IREF (1 + 19 code / 63) at ten codes with its
+output at 1.25 V: 0.68, 0.79 and 0.54 % at tt, slow and fast against 1 % (Magic's extraction, CI
+run named above). The servo's benches simulate the same extraction with each set of identical
+fingers in parallel written as one device with m, because the whole circuit's operating point
+failed with one device a finger (``layout/README.md``, ``doc/failures.rst``).
+
 Start-up
 --------
 

@@ -544,3 +544,24 @@ which is the spread of the set's total current, so the bits keep their mismatch,
 a bit no longer vary against each other. The DAC's own bench gives the same figures from both
 netlists (worst code error 0.682218 % at typical from each). The LVS and the DAC's own row use
 Magic's netlist finger by finger.
+
+
+Clock-stop rows at slow with the drawn DAC
+------------------------------------------
+
+The first clean-clone CI run with the drawn DAC (68c0fda) missed the own rows clock_stop_high,
+clock_stop_low and clock_stop_final at slow, with 1.04, 1.13 and 1.20 % against 1 % (0.41, 0.49
+and 0.55 % before). These rows read the held current at codes 32, 44 and 56 against the code law,
+so they carry the static error at those codes, and the dc bench gave the same figures (-1.041,
+-1.133 and -1.204 %). Two terms had grown it. The drawn LSB of 0.3 IREF puts every code above 0
+low, by 0.5 % at code 63. The reference diode's drain sat at its gate, 1.06 V below VDD at slow,
+while the cascoded sources' drains sat 0.56 V below it, so every branch carried 0.29 % less than its
+share.
+
+Fix: the reference units' drains sit on REFMID under a cascode of their own (XCASREF, as the
+offset's), so the reference's drain voltage is that of the sources. dc at slow then gives -0.752,
+-0.844 and -0.916 % at codes 32, 44 and 56, and 0.95 % at worst over all codes (1.24 % before),
+with the code-0 error at 0.003 % (-0.289 % before). Scratch copies with every net's units merged
+(``signoff sim signoff/servo.toml dc --samples 0``, schematic) gave the alternatives. The exact
+19:63 ratio, 1323 fingers of 0.32 x 3 um, with the cascoded reference gave -0.28, -0.36 and -0.42 %
+at slow, but would more than double the array's area, so the near ratio stays.

@@ -10,14 +10,14 @@ OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/dac.gds"
 # The LSB has 3 units and the reference and offset 10 each. Every net but bit 0 comes in
 # pairs that are point-symmetric about the centre unit, and bit 0 takes the centre and one pair.
 UNITS = {"SOURCE5": 96, "SOURCE4": 48, "SOURCE3": 24, "SOURCE2": 12, "SOURCE1": 6,
-         "SOURCE0": 3, "OFFSET": 10, "IREF": 10}
+         "SOURCE0": 3, "OFFSET": 10, "REFMID": 10}
 ROWS, COLUMNS = 11, 19
 PITCH_X, PITCH_Y = 4.4, 5.8     # unit pitch, eight drain tracks and VBP over each row
 UNIT_W, UNIT_L = 2.0, 3.0       # one finger a unit
 ACTIVE_X = 3.68                 # unit active with both contact columns
 
 # Row tracks on Metal2, bottom up, VBP over the gate bar
-TRACKS = ["IREF", "SOURCE0", "SOURCE1", "SOURCE2", "SOURCE3", "VBP", "SOURCE4", "SOURCE5",
+TRACKS = ["REFMID", "SOURCE0", "SOURCE1", "SOURCE2", "SOURCE3", "VBP", "SOURCE4", "SOURCE5",
           "OFFSET"]
 TRACK_Y0, TRACK_PITCH, TRACK_W = 0.03, 0.48, 0.24
 BAR = (2.35, 2.75)              # gate bar above each row's actives
@@ -123,7 +123,7 @@ for net, count in UNITS.items():
 
 # Print the unit map, top row first
 SYMBOLS = {"SOURCE5": "5", "SOURCE4": "4", "SOURCE3": "3", "SOURCE2": "2", "SOURCE1": "1",
-           "SOURCE0": "0", "OFFSET": "O", "IREF": "R"}
+           "SOURCE0": "0", "OFFSET": "O", "REFMID": "R"}
 for r in reversed(range(ROWS)):
     print("  " + " ".join(SYMBOLS[assignment[r, c]] for c in range(COLUMNS)))
 
@@ -197,7 +197,7 @@ label("m1", "VDD", ring_x1, (ring_y1 + ring_y2) / 2)
 
 # Run the row tracks east to the buses
 BUS_X0, BUS_PITCH, BUS_W = ring_x2 + 2.0, 1.4, 0.8
-BUS_ORDER = ["IREF", "VBP", "OFFSET", "SOURCE0", "SOURCE1", "SOURCE2", "SOURCE3", "SOURCE4",
+BUS_ORDER = ["REFMID", "VBP", "OFFSET", "SOURCE0", "SOURCE1", "SOURCE2", "SOURCE3", "SOURCE4",
              "SOURCE5"]
 bus_x = {net: BUS_X0 + i * BUS_PITCH + BUS_W / 2 for i, net in enumerate(BUS_ORDER)}
 for r in range(ROWS):
@@ -211,8 +211,9 @@ for r in range(ROWS):
 # bottoms on the VCASC line, and each bit's switch pair below its cascode in a well of its own.
 CHANNEL_TOP = ring_y1 - 2.5
 CHANNEL_PITCH = 0.7
-channel_y = {net: CHANNEL_TOP - 0.15 - i * CHANNEL_PITCH for i, net in enumerate(BUS_ORDER)}
-CASCODE_BOTTOM = CHANNEL_TOP - len(BUS_ORDER) * CHANNEL_PITCH - 1.5 - 24.0
+CHANNEL_LINES = BUS_ORDER + ["IREF"]
+channel_y = {net: CHANNEL_TOP - 0.15 - i * CHANNEL_PITCH for i, net in enumerate(CHANNEL_LINES)}
+CASCODE_BOTTOM = CHANNEL_TOP - len(CHANNEL_LINES) * CHANNEL_PITCH - 1.5 - 24.0
 SWITCH_BOTTOM = CASCODE_BOTTOM - 4.0 - 16.0 - 2.5
 DACOUT_Y, GND_Y = SWITCH_BOTTOM + 0.15, SWITCH_BOTTOM + 0.63
 
@@ -224,9 +225,10 @@ for i, (net, x) in enumerate(bus_x.items()):
     label("m3", net, x, channel_y[net] + 1.0 + 3.0 * (i % 3))
 
 
-def from_channel(net, x, y, to_metal1=False):
-    """Channel line of net from its bus west to x, and a Metal3 drop from there down to y."""
-    box("m2", x - 0.15, channel_y[net] - 0.15, bus_x[net], channel_y[net] + 0.15)
+def from_channel(net, x, y, to_metal1=False, east=None):
+    """Channel line of net from its bus, or from east, west to x, and a Metal3 drop down to y."""
+    box("m2", x - 0.15, channel_y[net] - 0.15, bus_x[net] if east is None else east,
+        channel_y[net] + 0.15)
     via2(x, channel_y[net])
     box("m3", x - 0.15, y - 0.2, x + 0.15, channel_y[net])
     via2(x, y)
@@ -291,12 +293,12 @@ gate_resistor = layout.create_cell("rppd", "SG13_dev", {"w": "1u", "l": "10u"})
 resistor_y = CASCODE_BOTTOM + 6.0
 top.insert(db.DCellInstArray(gate_resistor.cell_index(), db.DTrans(0, False, RPPD_X, resistor_y)))
 from_channel("VBP", RPPD_X + 0.5, resistor_y + 10.28, to_metal1=True)
-from_channel("IREF", RPPD_X - 0.6, resistor_y - 0.28, to_metal1=True)
 box("m1", RPPD_X - 0.76, resistor_y - 0.43, RPPD_X + 0.98, resistor_y - 0.13)
 
 # Place the cascodes, bottoms on the VCASC line
 print("placing the cascodes and switches")
-CASCODES = [("OFFSET", "DACOUT", 20, 1, None), ("SOURCE0", "COMMON0", 6, 1, 0),
+CASCODES = [("REFMID", "IREF", 20, 1, None), ("OFFSET", "DACOUT", 20, 1, None),
+            ("SOURCE0", "COMMON0", 6, 1, 0),
             ("SOURCE1", "COMMON1", 12, 1, 1), ("SOURCE2", "COMMON2", 24, 1, 2),
             ("SOURCE3", "COMMON3", 48, 2, 3), ("SOURCE4", "COMMON4", 96, 4, 4),
             ("SOURCE5", "COMMON5", 192, 8, 5)]
@@ -318,8 +320,32 @@ for source, drain, w, ng, bit in CASCODES:
     drain_x = cascode.strip(drain_strips[-1])
     width = cascode.width
 
+    # Take the reference's drain up to the IREF line, west to the gate resistor's foot
+    if drain == "IREF":
+        # Place the start-up clamp beside it, diode-tied to IREF, its source on REFMID
+        clamp = Device("pmosHV", 4.0, 1.0, 1, column_x + cascode.width + 1.2, CASCODE_BOTTOM + 8.0)
+        width = cascode.width + 1.2 + clamp.width
+        x1, x2 = clamp.gate(0)
+        box("gatpoly", x1, clamp.y + 4.0, x2, clamp.y + 4.9)
+        poly_contact((x1 + x2) / 2, clamp.y + 4.6)
+        box("m1", (x1 + x2) / 2, clamp.y + 4.44, clamp.strip(1) + 0.08, clamp.y + 4.76)
+        box("m1", clamp.strip(1) - 0.08, clamp.y + 4.0, clamp.strip(1) + 0.08, clamp.y + 4.76)
+        via1(drain_x, clamp.y + 1.0)
+        via1(clamp.strip(1), clamp.y + 1.0)
+        box("m2", drain_x, clamp.y + 0.8, clamp.strip(1), clamp.y + 1.2)
+        via1(clamp.strip(0), clamp.y + 3.0)
+        strap_y = CASCODE_BOTTOM + finger - 0.2
+        box("m2", clamp.strip(0) - 0.2, clamp.y + 3.0, clamp.strip(0) + 0.2, strap_y + 0.2)
+        box("m2", cascode.strip(0), strap_y - 0.2, clamp.strip(0) + 0.2, strap_y + 0.2)
+        via2(drain_x, CASCODE_BOTTOM + 0.2)
+        from_channel("IREF", RPPD_X - 0.6, resistor_y - 0.28, to_metal1=True, east=drain_x + 0.15)
+        box("m3", drain_x - 0.15, CASCODE_BOTTOM + 0.2, drain_x + 0.15, channel_y["IREF"] + 0.2)
+        via2(drain_x, channel_y["IREF"])
+        label("m3", "IREF", drain_x, channel_y["IREF"] - 1.0)
+        pair_x.append(drain_x)
+
     # Take the offset straight to the DACOUT line
-    if bit is None:
+    elif drain == "DACOUT":
         via2(drain_x, CASCODE_BOTTOM + 0.2)
         box("m3", drain_x - 0.15, DACOUT_Y - 0.2, drain_x + 0.15, CASCODE_BOTTOM + 0.2)
         via2(drain_x, DACOUT_Y, pads=False)

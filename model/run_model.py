@@ -222,7 +222,7 @@ def geometry(netlist):
     r_er = instance_sizes(resistors[0])
     c_f = instance_sizes(device_line(top, "XCF", "cap_cmim"))
     return {
-        "reference_area_um2": source_area_um2(dac, "IREF"),
+        "reference_area_um2": source_area_um2(dac, "REFMID"),
         "offset_area_um2": source_area_um2(dac, "OFFSET"),
         "bit_areas_um2": [source_area_um2(dac, f"SOURCE{bit}") for bit in range(servo_model.BIT_COUNT)],
         "r_er": f"w={r_er['w']} l={r_er['l']}" + (f" m={r_er['m']}" if "m" in r_er else ""),

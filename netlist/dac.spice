@@ -9,16 +9,18 @@
 
 * Reference diode, 10 units
 * IREF and VBP are separate pins, so the diode closes through XRGATE, which carries no DC current.
-XREF01 IREF VBP VDD VDD sg13_hv_pmos w=2u l=3u ng=1 $ 10 uA, 60 um2 at 0.35 V overdrive
-XREF02 IREF VBP VDD VDD sg13_hv_pmos w=2u l=3u ng=1
-XREF03 IREF VBP VDD VDD sg13_hv_pmos w=2u l=3u ng=1
-XREF04 IREF VBP VDD VDD sg13_hv_pmos w=2u l=3u ng=1
-XREF05 IREF VBP VDD VDD sg13_hv_pmos w=2u l=3u ng=1
-XREF06 IREF VBP VDD VDD sg13_hv_pmos w=2u l=3u ng=1
-XREF07 IREF VBP VDD VDD sg13_hv_pmos w=2u l=3u ng=1
-XREF08 IREF VBP VDD VDD sg13_hv_pmos w=2u l=3u ng=1
-XREF09 IREF VBP VDD VDD sg13_hv_pmos w=2u l=3u ng=1
-XREF10 IREF VBP VDD VDD sg13_hv_pmos w=2u l=3u ng=1
+* The units' drains sit on REFMID under a cascode like every branch's, so that the reference's
+* drain voltage is that of the sources it sets.
+XREF01 REFMID VBP VDD VDD sg13_hv_pmos w=2u l=3u ng=1 $ 10 uA, 60 um2 at 0.35 V overdrive
+XREF02 REFMID VBP VDD VDD sg13_hv_pmos w=2u l=3u ng=1
+XREF03 REFMID VBP VDD VDD sg13_hv_pmos w=2u l=3u ng=1
+XREF04 REFMID VBP VDD VDD sg13_hv_pmos w=2u l=3u ng=1
+XREF05 REFMID VBP VDD VDD sg13_hv_pmos w=2u l=3u ng=1
+XREF06 REFMID VBP VDD VDD sg13_hv_pmos w=2u l=3u ng=1
+XREF07 REFMID VBP VDD VDD sg13_hv_pmos w=2u l=3u ng=1
+XREF08 REFMID VBP VDD VDD sg13_hv_pmos w=2u l=3u ng=1
+XREF09 REFMID VBP VDD VDD sg13_hv_pmos w=2u l=3u ng=1
+XREF10 REFMID VBP VDD VDD sg13_hv_pmos w=2u l=3u ng=1
 XRGATE IREF VBP GND rppd w=1u l=10u $ 2.6 kohm, drain to gate
 
 * Offset branch, 10 units
@@ -243,7 +245,12 @@ XBIASD VCASC VCASC VDD VDD sg13_hv_pmos w=1u l=8u ng=1 $ weak, 0.57 to 0.79 V ac
 * Cascodes
 * Each cascode is 2 um wide per uA, as the reference is, so that every source sees the same
 * drain voltage. Fingers stop at 24 um.
-XCASOFF DACOUT VCASC OFFSET VDD sg13_hv_pmos w=20u l=1u ng=1 $ 0.2 V overdrive
+XCASREF IREF VCASC REFMID VDD sg13_hv_pmos w=20u l=1u ng=1 $ 0.2 V overdrive at IREF
+* The clamp holds IREF within a V_SG of REFMID while VCASC is not yet there, as at power-up, when
+* the reference's cascode is off and the IREF sink would pull its node far below ground. In
+* operation it sits 0.07 to 0.5 V short of conducting and carries nothing that the reference misses.
+XCLAMP IREF IREF REFMID VDD sg13_hv_pmos w=4u l=1u ng=1 $ about 1.2 V at 10 uA
+XCASOFF DACOUT VCASC OFFSET VDD sg13_hv_pmos w=20u l=1u ng=1 $ same as the reference's
 XCAS0 COMMON0 VCASC SOURCE0 VDD sg13_hv_pmos w=6u l=1u ng=1
 XCAS1 COMMON1 VCASC SOURCE1 VDD sg13_hv_pmos w=12u l=1u ng=1
 XCAS2 COMMON2 VCASC SOURCE2 VDD sg13_hv_pmos w=24u l=1u ng=1

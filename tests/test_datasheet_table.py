@@ -39,11 +39,14 @@ def test_margin_of_a_range_is_to_the_nearer_end():
     assert datasheet_table.limit_text(row) == "47.5 to 48.5"
 
 
-def test_block_bench_without_the_core_is_schematic():
+def test_block_bench_names_what_it_simulates():
     drive = {"name": "drive_overlap_min", "figure": "drivers.overlap_min_ns", "min": 0.5}
+    limiter = {"name": "limiter_peak", "figure": "limiter_block.vcol_peak_v", "max": 1.5}
     step = {"name": "ramp_glitch_rising", "figure": "step.glitch_up_lsb", "max": 1}
-    assert datasheet_table.source(drive, ["schematic"]) == "schematic"
-    assert datasheet_table.source(step, ["schematic"]) == "extracted core, other blocks schematic"
+    assert datasheet_table.source(drive, ["schematic"]) == "extracted DAC, drivers schematic"
+    assert datasheet_table.source(limiter, ["schematic"]) == "schematic"
+    assert datasheet_table.source(step, ["schematic"]) == ("extracted core and DAC, other blocks "
+                                                           "schematic")
 
 
 def test_row_without_a_limit_fails():
@@ -56,7 +59,7 @@ def test_table_picks_the_least_margin_in_either_order():
     header, accuracy, phase = rows_of(text)
     assert header[:5] == ["Row", "Limit", "tt", "slow", "fast"]
     assert accuracy[2:6] == ["0.32", "0.58", "0.15", "5.42"]
-    assert accuracy[6] == "extracted core, other blocks schematic"
+    assert accuracy[6] == "extracted core and DAC, other blocks schematic"
     assert phase[2:6] == ["58.9", "62.1", "54.6", "4.6"]
 
 

@@ -7,8 +7,9 @@ from pathlib import Path
 CORNERS = ("tt", "slow", "fast")
 MODEL_ROWS = {"model_agreement"}
 LOGIC_ROWS = {"logic_bench", "logic_reset", "logic_slack", "logic_violations"}
-# benches that hold a block without the core
-CORELESS_BENCHES = {"drivers", "limiter_block", "limiter_load", "noise_rppd"}
+# benches that hold blocks without the whole circuit, and what they simulate
+BLOCK_BENCHES = {"drivers": "extracted DAC, drivers schematic", "limiter_block": "schematic",
+                 "limiter_load": "schematic", "noise_rppd": "schematic"}
 
 
 class TableError(Exception):
@@ -72,11 +73,13 @@ def source(row, netlists):
         return "logic (Icarus, OpenROAD)"
     if not netlists:
         return "no value"
-    if row.get("figure", "").split(".")[0] in CORELESS_BENCHES:
-        return "schematic"
+    bench = row.get("figure", "").split(".")[0]
+    if bench in BLOCK_BENCHES:
+        return BLOCK_BENCHES[bench]
 
-    # signoff says schematic when any block comes from its schematic, and the core is always extracted
-    names = {"schematic": "extracted core, other blocks schematic"}
+    # signoff says schematic when any block comes from its schematic, and the core and DAC are
+    # always extracted
+    names = {"schematic": "extracted core and DAC, other blocks schematic"}
     return ", ".join(sorted({names.get(netlist, netlist) for netlist in netlists}))
 
 

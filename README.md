@@ -27,7 +27,7 @@ present, then releases it slowly. The DAC dumps its unused current to ground.
 | Block | File | Contents |
 |---|---|---|
 | core | netlist/core.spice | Replica, 25 LNA units, R_F, R_BL with the C_F tap, R_BR, R_ER |
-| dac | netlist/dac.spice | 209 unit fingers in a common-centroid array (reference and offset of 10 each, bit k of 3 x 2^k), cascodes, switch pairs, cascode bias |
+| dac | netlist/dac.spice | 209 unit fingers in a common-centroid array (reference and offset of 10 each, bit k of 3 x 2^k), a cascode on every branch and on the reference, switch pairs, cascode bias |
 | ota | netlist/ota.spice | Two-stage Miller OTA with C_c and R_z, cascoded output stage, hold that closes the second stage on itself |
 | limiter | netlist/limiter.spice | Series NMOS, tracking gate bias, collector clamp, start-up hold |
 | servo_ctrl | rtl/servo_ctrl.sv | Code sampling, one-LSB-a-clock stepping, async reset to 0, one register a bit for both lines of its switch pair |

@@ -143,14 +143,14 @@ and two flat ones above and below. Each unit then sees active and poly at the ar
 every side. All their terminals are on VDD, and LVS drops them.
 
 Each row has a VDD rail on a well tap below it, a poly bar that joins its gates above it, and nine
-Metal2 tracks over it, one for each drain net and one for VBP. A unit's drain rises on Metal1 to
+Metal2 tracks over it, one for each drain net (REFMID for the reference) and one for VBP. A unit's drain rises on Metal1 to
 its net's track. The tracks run east to nine Metal3 buses, which drop to a Metal2 channel under
 the array.
 
 ### Periphery
 
 The cascodes stand in one VDD well under the channel, bottoms aligned on the VCASC line, with
-fingers of at most 24 um. Each bit's switch pair stands under its cascode in a well of its own on
+fingers of at most 24 um. The reference has a cascode too, with its start-up clamp beside it. Each bit's switch pair stands under its cascode in a well of its own on
 the pair's common node, with the two sources facing each other across the well tap. The DACOUT
 and GND lines run on Metal2 under all the pairs. The cascode bias and the gate resistor XRGATE sit
 west of the cascodes.
@@ -160,7 +160,8 @@ west of the cascodes.
 | Port | Layer | Place |
 |---|---|---|
 | VDD | Metal1 | Tap ring around the array |
-| IREF, VBP | Metal3 | Buses east of the array |
+| IREF | Metal3 | Riser from the reference's cascode |
+| VBP | Metal3 | Bus east of the array |
 | D0 to D5, DB0 to DB5 | Metal1 | Gate contacts above each switch pair |
 | DACOUT, GND | Metal2 | Lines under the switch pairs |
 

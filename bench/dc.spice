@@ -12,24 +12,40 @@ RREFERENCE iref 0 1g
 CREFERENCE iref 0 1p
 
 * code ramp and switch gates through the logic's drive impedance
-* Step the code in halves and make each changing pair before breaking it, as the logic does, so
-* that both switches of the pair are on at a half code. With both gates of a pair moved in one
-* step, Newton's first iterate lifts the dumping pair's common node by the whole gate swing, above
-* the cascode source at a 2.7 V supply, and every code falls back to gmin stepping from zero.
-.func bit(value, weight) {floor(value / weight) - 2 * floor(value / (2 * weight))}
+* Step the code in thirds and make each changing pair before breaking it, as the logic does. At the
+* first third both switches of every changing pair conduct, at the second the bits that turn on
+* open their dumps, and at the next whole code the bits that turn off open their outputs. With both
+* gates of a pair moved in one step, Newton's first iterate lifts the dumping pair's common node
+* by the whole gate swing, above the cascode source at a 2.7 V supply, and with six pairs broken
+* in one step at the 31 to 32 carry, a mismatch sample lost its operating point.
+.func bit(sweep, weight, ahead) {floor((floor(sweep / 3 + 0.01) + ahead) / weight)
++ - 2 * floor((floor(sweep / 3 + 0.01) + ahead) / (2 * weight))}
+.func third(sweep) {sweep - 3 * floor(sweep / 3 + 0.01)}
 VCODE code 0 0
-BD0 d0_source 0 V = {vddd} * bit(v(code) + 0.25, 1) * bit(v(code) + 0.75, 1)
-BD1 d1_source 0 V = {vddd} * bit(v(code) + 0.25, 2) * bit(v(code) + 0.75, 2)
-BD2 d2_source 0 V = {vddd} * bit(v(code) + 0.25, 4) * bit(v(code) + 0.75, 4)
-BD3 d3_source 0 V = {vddd} * bit(v(code) + 0.25, 8) * bit(v(code) + 0.75, 8)
-BD4 d4_source 0 V = {vddd} * bit(v(code) + 0.25, 16) * bit(v(code) + 0.75, 16)
-BD5 d5_source 0 V = {vddd} * bit(v(code) + 0.25, 32) * bit(v(code) + 0.75, 32)
-BDB0 db0_source 0 V = {vddd} * (1 - bit(v(code) + 0.25, 1)) * (1 - bit(v(code) + 0.75, 1))
-BDB1 db1_source 0 V = {vddd} * (1 - bit(v(code) + 0.25, 2)) * (1 - bit(v(code) + 0.75, 2))
-BDB2 db2_source 0 V = {vddd} * (1 - bit(v(code) + 0.25, 4)) * (1 - bit(v(code) + 0.75, 4))
-BDB3 db3_source 0 V = {vddd} * (1 - bit(v(code) + 0.25, 8)) * (1 - bit(v(code) + 0.75, 8))
-BDB4 db4_source 0 V = {vddd} * (1 - bit(v(code) + 0.25, 16)) * (1 - bit(v(code) + 0.75, 16))
-BDB5 db5_source 0 V = {vddd} * (1 - bit(v(code) + 0.25, 32)) * (1 - bit(v(code) + 0.75, 32))
+BD0 d0_source 0 V = {vddd} * (third(v(code)) < 0.5 ? bit(v(code), 1, 0) : third(v(code)) < 1.5
++ ? bit(v(code), 1, 0) * bit(v(code), 1, 1) : bit(v(code), 1, 1))
+BD1 d1_source 0 V = {vddd} * (third(v(code)) < 0.5 ? bit(v(code), 2, 0) : third(v(code)) < 1.5
++ ? bit(v(code), 2, 0) * bit(v(code), 2, 1) : bit(v(code), 2, 1))
+BD2 d2_source 0 V = {vddd} * (third(v(code)) < 0.5 ? bit(v(code), 4, 0) : third(v(code)) < 1.5
++ ? bit(v(code), 4, 0) * bit(v(code), 4, 1) : bit(v(code), 4, 1))
+BD3 d3_source 0 V = {vddd} * (third(v(code)) < 0.5 ? bit(v(code), 8, 0) : third(v(code)) < 1.5
++ ? bit(v(code), 8, 0) * bit(v(code), 8, 1) : bit(v(code), 8, 1))
+BD4 d4_source 0 V = {vddd} * (third(v(code)) < 0.5 ? bit(v(code), 16, 0) : third(v(code)) < 1.5
++ ? bit(v(code), 16, 0) * bit(v(code), 16, 1) : bit(v(code), 16, 1))
+BD5 d5_source 0 V = {vddd} * (third(v(code)) < 0.5 ? bit(v(code), 32, 0) : third(v(code)) < 1.5
++ ? bit(v(code), 32, 0) * bit(v(code), 32, 1) : bit(v(code), 32, 1))
+BDB0 db0_source 0 V = {vddd} * (third(v(code)) < 0.5 ? 1 - bit(v(code), 1, 0)
++ : (1 - bit(v(code), 1, 0)) * (1 - bit(v(code), 1, 1)))
+BDB1 db1_source 0 V = {vddd} * (third(v(code)) < 0.5 ? 1 - bit(v(code), 2, 0)
++ : (1 - bit(v(code), 2, 0)) * (1 - bit(v(code), 2, 1)))
+BDB2 db2_source 0 V = {vddd} * (third(v(code)) < 0.5 ? 1 - bit(v(code), 4, 0)
++ : (1 - bit(v(code), 4, 0)) * (1 - bit(v(code), 4, 1)))
+BDB3 db3_source 0 V = {vddd} * (third(v(code)) < 0.5 ? 1 - bit(v(code), 8, 0)
++ : (1 - bit(v(code), 8, 0)) * (1 - bit(v(code), 8, 1)))
+BDB4 db4_source 0 V = {vddd} * (third(v(code)) < 0.5 ? 1 - bit(v(code), 16, 0)
++ : (1 - bit(v(code), 16, 0)) * (1 - bit(v(code), 16, 1)))
+BDB5 db5_source 0 V = {vddd} * (third(v(code)) < 0.5 ? 1 - bit(v(code), 32, 0)
++ : (1 - bit(v(code), 32, 0)) * (1 - bit(v(code), 32, 1)))
 RD0 d0_source d0 1k
 RD1 d1_source d1 1k
 RD2 d2_source d2 1k
@@ -52,8 +68,8 @@ VRF rfin 0 0
 .option rshunt=1e12
 
 .control
-* sweep all codes from one operating point to the next
-dc vcode 0 63 0.5
+* sweep all codes from one operating point to the next, in thirds
+dc vcode 0 189 1
 let sweep_current = i(v.xload.vsense)
 let sweep_offset = 1000 * (v(xservo.vcol) - v(vcc))
 
@@ -66,8 +82,8 @@ let current = vector(64)
 let offset = vector(64)
 let index = 0
 while index < 64
-  let current[index] = dc1.sweep_current[2 * index]
-  let offset[index] = dc1.sweep_offset[2 * index]
+  let current[index] = dc1.sweep_current[3 * index]
+  let offset[index] = dc1.sweep_offset[3 * index]
   let index = index + 1
 end
 let ideal = 250e-6 + code * 4.75e-3 / 63

@@ -565,3 +565,18 @@ with the code-0 error at 0.003 % (-0.289 % before). Scratch copies with every ne
 (``signoff sim signoff/servo.toml dc --samples 0``, schematic) gave the alternatives. The exact
 19:63 ratio, 1323 fingers of 0.32 x 3 um, with the cascoded reference gave -0.28, -0.36 and -0.42 %
 at slow, but would more than double the array's area, so the near ratio stays.
+
+
+Lost operating point at the 31 to 32 carry
+------------------------------------------
+
+In the clean-clone CI run of a849b94, fast mismatch sample 30 lost the dc sweep at code 32: the
+step from the half code, where all six pairs conduct on both sides, to code 32, where five outputs
+and one dump open at once, failed in gmin and source stepping and in the transient operating point
+(``trouble with`` an npn13G2 of the core). The row monotonic was then not measured at fast. The
+other 89 samples and every nominal run converged. Fix: the dc bench steps in thirds. At the first
+third both switches of every changing pair conduct, at the second the bits that turn on open their
+dumps, and at the next whole code the bits that turn off open their outputs. The sample then ran
+in 8.2 s, and at whole codes the figures are those of the half-code sweep within 5e-5 % (slow
+nominal 0.950414 against 0.950464 %, fast sample 29 9.31388 % in both). All 90 samples of
+``signoff sim signoff/servo.toml dc`` then gave values, with a smallest step of 0.827 LSB.

@@ -120,53 +120,59 @@ Performance
 -----------
 
 The table holds every row of the specification at each corner. Transistor-level figures come
-from the drawn core's extracted netlist (capacitance only) with every other block from its
-schematic, and the logic co-simulated in the whole-circuit run. model_agreement compares the
+from the extracted netlists of the drawn core and the drawn DAC (capacitance only, the DAC's
+parallel fingers merged) with every other block from its schematic, and the logic co-simulated in
+the whole-circuit run. model_agreement compares the
 Python model with a transistor-level run at the same corner. Every bench loads the IP with the
 test load: the core's 25 LNA units as a common-emitter stage with L_E of 0.1 nH and 0.15 ohm, L_C
 of 4 nH and 6 ohm, and 10 pF to a 50 ohm source and to a 50 ohm load.
 
-The values come from a CI run of 3fc8e21 (``.ci/run`` on a clean clone with an empty HOME, which
-runs ``make check`` and then ``signoff run signoff/servo.toml``), and ``tools/datasheet_table.py``
-(``make datasheet-table``) writes the table from its spec/values.csv. signoff calls every
-transistor-level row "schematic" because the DAC, OTA, limiter and drivers come from their
-schematics, and the table names the extracted core beside them.
+The values come from a CI run of 504f7e7 (``.ci/run`` on a clean clone with an empty HOME, which
+runs ``make check`` and then ``signoff run`` on each configuration), and
+``tools/datasheet_table.py`` (``make datasheet-table``) writes the table from its spec/values.csv.
+signoff calls every transistor-level row "schematic" because the OTA, limiter and drivers come
+from their schematics, and the table names the extracted core and DAC beside them.
 
 .. include:: datasheet_table.rst
 
 The row accuracy_mismatch is unmet and out of reach with the kit's npn13G2 mismatch model, which
-draws each instance's area with a 10 % sigma whatever its size. The whole circuit gives 30.1, 29.5
-and 31.0 % at mean plus 3 sigma at tt, slow and fast, with 23.6, 23.0 and 24.2 % in the worst
-sample and a smallest step of 0.79 LSB (30 fixed-seed samples a corner, every one with a value, in
-the CI run of 3fc8e21, extracted core, worst sample and step read from the samples' run logs). The
-replica-to-LNA ratio alone spreads by 34 % at mean plus 3 sigma with one replica unit, and by
-13.5 % with four replica units and 100 LNA units, the best figure of three recorded attempts
-(doc/failures.rst). Meeting 6 % would need 26 replica units and 650 LNA units. The model's record
-over 200 samples at each corner gives 26.5 % at tt, 26.1 % at slow and 27.2 % at fast for the worst
-code, at mean plus 3 sigma, and no sample that loses monotonicity (``make model-records``, model).
-The design stays with one replica unit, which keeps the LNA at its intended current density. If
-your application needs the specified accuracy with mismatch, trim the LNA current once at test
-with the code.
+draws each instance's area with a 10 % sigma whatever its size. The whole circuit gives 20.9, 20.5
+and 21.4 % at mean plus 3 sigma at tt, slow and fast, with 22.7, 22.2 and 23.3 % in the worst
+sample and a smallest step of 0.83 LSB (30 fixed-seed samples a corner, every one with a value, in
+the CI run of 504f7e7, extracted core and DAC, worst sample and step read from the samples' run
+logs). The same seeds gave 30.1, 29.5 and 31.0 % in the CI run of 3fc8e21 with the schematic DAC.
+The circuit's devices changed, and with them every sample's draws, and 30 samples estimate sigma
+only to about 13 %, so the model's record below is the steadier figure. signoff 1.6c prints this
+row as an error, because it reads the lock's out_of_reach records as file names, and still writes
+its figures to spec/values.csv (signoff/pending). The replica-to-LNA ratio alone spreads by 34 % at
+mean plus 3 sigma with one replica unit, and by 13.5 % with four replica units and 100 LNA units,
+the best figure of three recorded attempts (doc/failures.rst). Meeting 6 % would need 26 replica
+units and 650 LNA units. The model's record over 200 samples at each corner gives 26.5 % at tt,
+26.1 % at slow and 27.2 % at fast for the worst code, at mean plus 3 sigma, and no sample that
+loses monotonicity (``make model-records``, model). The design stays with one replica unit, which
+keeps the LNA at its intended current density. If your application needs the specified accuracy
+with mismatch, trim the LNA current once at test with the code.
 
 Beyond the specification's rows, signoff/servo.toml holds the project's own rows, from the same
 CI run. ``tools/datasheet_table.py`` writes this table too. Rows marked stretch gate nothing.
 
 .. include:: datasheet_own_table.rst
 
-The transistor-level rows come from the schematic of the DAC, OTA, limiter and drivers with the
-extracted core where the bench includes it. limiter_block and limiter_load hold the limiter alone
-with a DAC copy, drivers holds the drivers into the DAC's switch gates, and noise_rppd is a lone
-resistor.
+The transistor-level rows come from the schematic of the OTA, limiter and drivers with the
+extracted core and DAC where the bench includes them. limiter_block and limiter_load hold the
+limiter alone with a DAC copy, drivers holds the drivers into the extracted DAC's switch gates, and
+noise_rppd is a lone resistor.
 
 Current and error
 -----------------
 
 .. image:: current_error.png
 
-LNA current and its error against the code at the three corners (``dc`` bench, extracted core,
-CI run of 3fc8e21). The error stays within 0.6 % of the code at every corner without mismatch.
-The largest terms are the R_ER temperature coefficient (rsil against the flat test load), the
-avalanche difference between replica and LNA, and the DAC (the model's split in ``model/``).
+LNA current and its error against the code at the three corners (``dc`` bench, extracted core and
+DAC, CI run of 504f7e7). The error stays within 0.96 % of the code at every corner without mismatch.
+The largest terms are the drawn LSB of 0.3 IREF against the code law's 19/63, which takes 0.5 %
+off code 63 at every corner, the R_ER temperature coefficient (rsil against the flat test load),
+and the avalanche difference between replica and LNA (the model's split in ``model/``).
 
 Step response
 -------------
@@ -174,10 +180,10 @@ Step response
 .. image:: step.png
 
 LNA current for the code step from 8 to 56 and back at typical, with the logic co-simulated
-(``step`` bench, extracted core, CI run of 3fc8e21). The logic steps the code one LSB a clock, so
-the full-scale step of 63 codes takes 3.15 us of ramp, and the 48-code step 2.4 us (48 clocks each
-way at every corner). The current stays within 1 % of its final value from the times below after
-the code changes.
+(``step`` bench, extracted core and DAC, CI run of 504f7e7). The logic steps the code one LSB a
+clock, so the full-scale step of 63 codes takes 3.15 us of ramp, and the 48-code step 2.4 us (48
+clocks each way at every corner). The current stays within 1 % of its final value from the times
+below after the code changes.
 
 .. list-table::
    :header-rows: 1
@@ -187,7 +193,7 @@ the code changes.
      - slow
      - fast
    * - Settling after 8 to 56
-     - 3.35 us
+     - 3.36 us
      - 3.57 us
      - 3.18 us
    * - Settling after 56 to 8
@@ -195,12 +201,12 @@ the code changes.
      - 4.07 us
      - 3.48 us
    * - Overshoot after 8 to 56, % of the final current
-     - 4.0 %
-     - 4.4 %
-     - 3.6 %
+     - 4.1 %
+     - 4.5 %
+     - 3.7 %
    * - Undershoot after 56 to 8, % of the final current
      - 12.9 %
-     - 13.7 %
+     - 13.8 %
      - 12.4 %
 
 The servo is a type-2 loop, so it follows the code ramp without a steady error but overshoots
@@ -218,20 +224,22 @@ Switch drive
 One register a bit drives both gate lines of that bit's switch pair. Each line's driver is a NOR of
 its input and an RC-delayed copy of it, so a line falls at once and rises about 1 ns later. The
 switch that turns on conducts before the other turns off, whichever way the bit changes, and both
-conduct only for that overlap (0.92 to 0.94 ns at tt, 1.29 to 1.38 ns at slow and 0.72 to 0.77 ns
-at fast, ``drivers`` bench). The overlap ends by itself, so you may stop CLK in either state. With
-CLK held high for 20 us just after the 31 to 32 edge of an 8 to 56 ramp, and low for 20 us after
-the edge to code 44, the current holds within 0.41 and 0.49 % of codes 32 and 44 at every corner,
-and the ramp ends within 0.55 % of code 56 once the clock runs again (``clock_stop``).
+conduct only for that overlap (0.90 to 0.94 ns at tt, 1.26 to 1.38 ns at slow and 0.71 to 0.76 ns
+at fast, ``drivers`` bench, extracted DAC). The overlap ends by itself, so you may stop CLK in
+either state. With CLK held high for 20 us just after the 31 to 32 edge of an 8 to 56 ramp, and low
+for 20 us after the edge to code 44, the current holds within 0.75 and 0.84 % of codes 32 and 44 at
+every corner, and the ramp ends within 0.92 % of code 56 once the clock runs again
+(``clock_stop``). These figures are the static error at those codes, and the drawn LSB sets most
+of it.
 
 Loop gain
 ---------
 
 .. image:: loop.png
 
-Servo loop gain and phase at codes 0 and 63 at typical (``loop`` bench, extracted core, double
-injection at the OTA output, CI run of 3fc8e21). The crossover sits near 1 MHz at every code and
-corner, with a phase margin of 54 degrees or more.
+Servo loop gain and phase at codes 0 and 63 at typical (``loop`` bench, extracted core and DAC,
+double injection at the OTA output, CI run of 504f7e7). The crossover sits near 1 MHz at every code
+and corner, with a phase margin of 54 degrees or more.
 
 Bias noise
 ----------
@@ -239,11 +247,11 @@ Bias noise
 .. image:: noise.png
 
 Noise of the bias network at the LNA base from 100 MHz to 6 GHz at codes 0 and 63 (model record,
-``make model-records``). R_BL's thermal noise dominates over the whole band. The OTA's share,
-which C_F filters, is a third of the total at 100 MHz and under 4 % of it at 600 MHz. At 600 MHz
-and typical the model gives 0.1399 nV/rtHz at code 0, as does the ``noise`` bench (``.noise``,
-extracted core). ngspice has no periodic noise analysis, so the clocked logic's noise is not part
-of either figure.
+``make model-records``). R_BL's thermal noise dominates over the whole band. The OTA's share, which
+C_F filters, is a third of the total at 100 MHz and under 4 % of it at 600 MHz. At 600 MHz and
+typical the model gives 0.1399 nV/rtHz at code 0, as does the ``noise`` bench (``.noise``,
+extracted core and DAC). ngspice has no periodic noise analysis, so the clocked logic's noise is
+not part of either figure.
 
 LNA emitter and collector paths
 -------------------------------
@@ -282,17 +290,97 @@ Layout of the DAC
 .. image:: dac_layout.png
 
 The drawn DAC (``layout/dac.py``) places the 209 unit fingers of the reference, the offset branch
-and the six bits in an 11 x 19 common-centroid array with a ring of four dummies, the cascodes and
-switch pairs below it and the cascode bias beside them, in 112.5 x 139.4 um. Each unit is a
-2 x 3 um finger. The LSB has 3 units and the reference and the offset 10 each, so the drawn LSB is
-0.3 IREF where the code law asks for 19/63, and code 63 comes out 0.5 % low at every corner. That
-line joins the accuracy budget. The exact ratio would need 1323 fingers. signoff/dac.toml checks
-the block with zero DRC errors, an LVS match, a capacitance-only extraction (2532 fF of wiring) and
-its own row, dac_code_error, the DAC alone against IREF (1 + 19 code / 63) at ten codes with its
-output at 1.25 V: 0.68, 0.79 and 0.54 % at tt, slow and fast against 1 % (Magic's extraction, CI
-run named above). The servo's benches simulate the same extraction with each set of identical
-fingers in parallel written as one device with m, because the whole circuit's operating point
-failed with one device a finger (``layout/README.md``, ``doc/failures.rst``).
+and the six bits in an 11 x 19 common-centroid array with a ring of four dummies, a cascode for
+every branch and for the reference, the switch pairs and the cascode bias below it, in 112.5 x
+140.1 um. Each unit is a 2 x 3 um finger. The LSB has 3 units and the reference and the offset 10
+each, so the drawn LSB is 0.3 IREF where the code law asks for 19/63, and code 63 comes out 0.5 %
+low at every corner. That 0.5 % is part of every accuracy figure in this datasheet. The exact ratio
+would need 1323 fingers. The reference's drain sits under its own cascode, so that it has the drain
+voltage of the sources it sets, and a clamp holds IREF while the cascode bias comes up.
+signoff/dac.toml checks the block with zero DRC errors, an LVS match, a capacitance-only extraction
+(2537 fF of wiring) and its own row, dac_code_error, the DAC alone against IREF (1 + 19 code / 63)
+at ten codes with its output at 1.25 V: 0.50, 0.50 and 0.48 % at tt, slow and fast against 1 %
+(Magic's extraction, CI run of 504f7e7). The servo's benches simulate the same extraction with each
+set of identical fingers in parallel written as one device with m, because the whole circuit's
+operating point failed with one device a finger (``layout/README.md``, ``doc/failures.rst``).
+
+Figures moved by the drawn DAC
+------------------------------
+
+Against the CI run of 3fc8e21, which simulated the schematic DAC, the CI run of 504f7e7 moved
+the rows below. Bias noise, settling, hv_stress_order, ramp_clocks, ramp_glitch_falling,
+model_agreement and the limiter, logic and rppd rows moved by no more than their last printed
+digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - 3fc8e21 (tt, slow, fast)
+     - 504f7e7 (tt, slow, fast)
+     - Cause
+   * - accuracy, %
+     - 0.32, 0.58, 0.15
+     - 0.77, 0.95, 0.68
+     - The drawn LSB of 0.3 IREF, 0.5 % low at code 63, less the 0.15 to 0.29 % that the
+       reference's cascode gave back (doc/failures.rst)
+   * - function and startup, %
+     - 0.33, 0.56, 0.15 and 0.33, 0.58, 0.16
+     - 0.77, 0.93, 0.68 and 0.78, 0.95, 0.69
+     - The same static error at the codes that the step and ramp benches read
+   * - clock_stop_high, low and final, %
+     - 0.19, 0.41, 0.00 to 0.30, 0.55, 0.13
+     - 0.61, 0.75, 0.50 to 0.75, 0.92, 0.65
+     - The same static error at codes 32, 44 and 56
+   * - line, %
+     - 0.022, 0.023, 0.020
+     - 0.010, 0.010, 0.014
+     - The reference's drain now follows the sources' as VDD moves
+   * - drift, %
+     - 0.75, 0.59, 0.90
+     - 0.65, 0.48, 0.82
+     - The same over temperature
+   * - accuracy_mismatch, % at mean plus 3 sigma
+     - 30.1, 29.5, 31.0
+     - 20.9, 20.5, 21.4
+     - Other draws for the same seeds (see above)
+   * - monotonic, smallest step in LSB
+     - 0.79
+     - 0.83
+     - Other draws for the same seeds
+   * - supply_current at tt, uA
+     - 298.1
+     - 294.6
+     - The DAC's full scale is 0.5 % lower, about 1 uA; the rest was not traced
+   * - phase_margin, degrees
+     - 58.9, 62.1, 54.6
+     - 58.8, 62.0, 54.5
+     - The extracted DAC in place of the schematic; the loop is unchanged
+   * - step_overshoot and step_undershoot, %
+     - 4.0, 4.4, 3.6 and 12.9, 13.7, 12.4
+     - 4.1, 4.5, 3.7 and 12.9, 13.8, 12.4
+     - The same
+   * - drive_overlap_min and drive_overlap_max, ns
+     - 0.92, 1.29, 0.72 and 0.94, 1.38, 0.77
+     - 0.90, 1.26, 0.71 and 0.94, 1.38, 0.76
+     - The switch gates' extracted load in the drivers bench
+   * - drive_crossing_rising and drive_crossing_falling, % of VDDD
+     - 0.55, 0.47, 0.74 and 0.82, 0.66, 1.14
+     - 0.53, 0.44, 0.69 and 0.87, 0.71, 1.21
+     - The same, in the whole-circuit step run
+   * - ramp_glitch_rising, LSB
+     - 0.0023, 0.0022, 0.0010
+     - 0.0020, 0.0019, 0.0010
+     - The extracted DAC in place of the schematic
+   * - hv_stress_step and hv_stress_ramp at slow, V
+     - 2.53 and 2.43
+     - 2.56 and 2.46
+     - The same; the largest pairs are the limiter's hold cascode (step) and bit 5's output
+       switch (ramp)
+   * - ramp_collector at slow, V
+     - 1.311
+     - 1.313
+     - The same
 
 Start-up
 --------
@@ -311,8 +399,8 @@ While RST_N is low the DAC sits at code 0.
 3. The loop then follows each code change by one LSB a clock.
 
 When VCC arrives late, the hold lasts as long as VCC is missing, with no terminal pair of any
-high-voltage device above 3.3 V even at VDD of 3.6 V (``order`` bench: 2.75, 2.67 and 3.19 V at
-tt, slow and fast). After VCC arrives the current at code 63 is within 0.6 % of its value at
+high-voltage device above 3.3 V even at VDD of 3.6 V (``order`` bench: 2.74, 2.67 and 3.19 V at
+tt, slow and fast). After VCC arrives the current at code 63 is within 0.95 % of its value at
 every corner 22 us later, and the replica collector peaks at 1.31 V or less.
 
 During a 10 us VDD ramp at code 63 the replica collector peaks at 1.30 to 1.31 V, below its
@@ -325,8 +413,8 @@ signoff/pending lists every open item with its reason. Besides accuracy_mismatch
 stand there, each with its recorded attempts in doc/failures.rst:
 
 - ``step-time``: the whole-circuit ``step`` run takes about 8 minutes at typical and 14 minutes at
-  slow, not the 2 minutes planned. CI as a whole took 18.6 minutes on 8 cores for 3fc8e21.
-- ``step-undershoot``: the stretch row step_undershoot is missed (12.4 to 13.7 % against 5 %).
+  slow, not the 2 minutes planned. CI as a whole took 17.9 minutes on 8 cores for 504f7e7.
+- ``step-undershoot``: the stretch row step_undershoot is missed (12.4 to 13.8 % against 5 %).
 - ``crossing-ota-op``: the block bench ``ota_block`` of ``make crossings`` finds no operating
   point for its open-loop sweep at ss MOS with bcs passives; the whole servo's ``loop`` at that
   crossing converges with 58.4 degrees (doc/crossings.rst).

@@ -234,7 +234,9 @@ The whole-circuit runs were rerun with the logic checked on its own, the clock s
 state and the waveforms of the code steps read, and the plan's second revision was read against
 the netlists. Figures at typical are from ``signoff sim signoff/servo.toml BENCH --corner tt`` with
 the drawn core extracted and every other block as schematic. Figures at every corner are from the
-clean-clone CI run named in the datasheet.
+clean-clone CI run named in the datasheet. D5, D6 and D8 were closed with the drawn DAC, and their
+figures come from the CI run of 504f7e7, with the DAC extracted too. The figures of D1 to D4 and D7
+are those of the CI run of 3fc8e21, and the datasheet lists how far the drawn DAC moved each.
 
 .. list-table::
    :header-rows: 1
@@ -291,15 +293,25 @@ clean-clone CI run named in the datasheet.
      - A drawn DAC in whole units of one geometry cannot give the 19:63 ratio of the LSB to IREF.
        Three units a reference put code 63 10 % high.
      - high
-     - Open. The DAC is still a schematic, whose widths give the ratio exactly. The drawing will
-       use fingers in the exact ratio or a near ratio with its error in the budget.
-     - None yet. The dc bench on the extracted DAC comes with the drawing.
+     - Fingers as units in the near ratio 3:10. The LSB is 3 fingers of 2 x 3 um and the
+       reference and the offset 10 each, 209 units in an 11 x 19 common-centroid array with a
+       ring of four dummies (layout/dac.py). Code 63 comes out 0.5 % low, a line of the accuracy
+       budget. The reference's drain sits under a cascode as every branch's does, which took
+       0.29 % off the error at slow (doc/failures.rst).
+     - The DAC's own row dac_code_error at 1 % on its extraction: 0.50, 0.50 and 0.48 % at tt,
+       slow and fast. dc on the extracted DAC and core: 0.77, 0.95 and 0.68 % at worst (0.32,
+       0.58 and 0.15 % with the schematic DAC), CI run of 504f7e7.
    * - D6
      - The planted fault dac_bit5_half_units, once the benches simulate an extracted DAC, is no
        longer caught by a patch to the schematic alone.
      - high
-     - Open with D5. The fault will be planted in the schematic and the layout script alike.
-     - signoff's fault run on the servo configuration, caught today on the schematic DAC.
+     - The patch puts the drains of 48 of bit 5's 96 units on VDD in netlist/dac.spice and
+       layout/dac.py alike, and its [[fault]] rebuilds the layout and its merged extraction
+       (``make build/layout/dac_merged.spice``), so LVS still matches. A layout slip,
+       tests/faults/dac_unit_via_left_out.patch, leaves one bit 5 unit's drain off its track.
+     - signoff's fault runs in the CI run of 504f7e7: the servo's catches dac_bit5_half_units on
+       the accuracy row (45.5 to 45.6 % at the three corners), and signoff/dac.toml's catches the
+       layout slip by LVS.
    * - D7
      - A drive overlap of 5 ns would still pull about 84 uA at the 31 to 32 step, more than the
        75.4 uA LSB.
@@ -312,12 +324,12 @@ clean-clone CI run named in the datasheet.
      - Every bench with an extracted DAC, about 370 MOS against 135, while the slow dc runs
        already took 3 to 17 minutes and the step run 8 minutes.
      - medium
-     - The slow dc runs are mended first. Their cause was the dc bench, which moved both gates
-       of a changing pair in one Newton step, so the first iterate put the dumping pair's common
-       node above the cascode source at 2.7 V. The bench now steps in half codes,
-       make-before-break as the drivers do (doc/failures.rst). The DAC is not drawn yet, so its
-       cost is still to be measured against the 1.5 times allowed.
-     - ``dc`` at slow takes 13 s of CPU against 753 s, and at typical and 2.7 V 5.6 s against
-       359 s, with the figures unchanged within solver tolerance. ``step`` at typical with the
-       new drivers took 7.9 minutes of wall time against 8.7 minutes for the previous drive, run side
-       by side on the same machine.
+     - The dc bench steps make-before-break, which mended the slow dc runs before the drawing.
+       Magic's extraction has one device a finger, about 250 MOS, and with it the whole circuit's
+       operating point failed at typical and the step run passed 20 minutes (doc/failures.rst). The
+       servo simulates Magic's extraction with each set of identical fingers in parallel as one
+       device with m, 35 MOS with every wiring capacitance.
+     - Timed with ``signoff sim -j 1`` on the landed design, user CPU against the same runs of
+       fd719d4 on this machine: dc at slow with its 30 samples 284 s against 267 s (the dc bench
+       now steps in thirds), step at typical 530 s against 588 s. The CI run named in the
+       datasheet took 17.9 minutes against 18.6 minutes for 3fc8e21.

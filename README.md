@@ -63,52 +63,61 @@ direction, and the cascode drain is never left without a path.
 
 doc/datasheet.rst is the datasheet: the pin table, operating conditions, every specification row
 at every corner with its margin, the main curves, what you must match in the LNA, and the
-start-up sequence. The summary below comes from a CI run of 3fc8e21 (`.ci/run` on a clean clone
+start-up sequence. The summary below comes from a CI run of 504f7e7 (`.ci/run` on a clean clone
 with an empty HOME, which runs `make check` and `signoff run` on each configuration; its
-spec/values.csv and run logs), with the bench named in the table. The drawn core is simulated from its extracted netlist (capacitance only) and
+spec/values.csv and run logs), with the bench named in the table. The drawn core and DAC are
+simulated from their extracted netlists (capacitance only, the DAC's parallel fingers merged) and
 every other block from its schematic. Every bench loads the IP with the test load (L_E 0.1 nH and
 0.15 ohm, L_C 4 nH and 6 ohm, 10 pF to a 50 ohm source and to a 50 ohm load). The corners are tt
 (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, passives and HBT wcs) and fast (ff, 3.6 V, 125 C, bcs).
 
 | Figure | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
-| Current error, worst of 64 codes | 0.32 % | 0.58 % | 0.15 % | 6 % | dc |
-| Current error with mismatch, mean plus 3 sigma of 30 samples | 30.1 % | 29.5 % | 31.0 % | 6 %, out of reach | dc |
-| Smallest step between codes, worst of 30 mismatch samples | 0.79 LSB | 0.79 LSB | 0.79 LSB | above 0 | dc |
-| Current change over 2.7 to 3.6 V | 0.022 % | 0.023 % | 0.020 % | 1 % | supply |
-| Current drift over -40 to 125 C | 0.75 % | 0.59 % | 0.90 % | 3 % | drift |
-| Phase margin, worst of codes 0 and 63 | 58.9 deg | 62.1 deg | 54.6 deg | 50 deg | loop |
+| Current error, worst of 64 codes | 0.77 % | 0.95 % | 0.68 % | 6 % | dc |
+| Current error with mismatch, mean plus 3 sigma of 30 samples | 20.9 % | 20.5 % | 21.4 % | 6 %, out of reach | dc |
+| Smallest step between codes, worst of 30 mismatch samples | 0.84 LSB | 0.84 LSB | 0.83 LSB | above 0 | dc |
+| Current change over 2.7 to 3.6 V | 0.010 % | 0.010 % | 0.014 % | 1 % | supply |
+| Current drift over -40 to 125 C | 0.65 % | 0.48 % | 0.82 % | 3 % | drift |
+| Phase margin, worst of codes 0 and 63 | 58.8 deg | 62.0 deg | 54.5 deg | 50 deg | loop |
 | Bias noise at LNA_B, 600 MHz | 0.140 nV/rtHz | 0.116 nV/rtHz | 0.172 nV/rtHz | 0.3 nV/rtHz | noise |
-| Collector peak, 10 us supply ramp | 1.300 V | 1.311 V | 1.310 V | 1.5 V | ramp |
-| Current error after the ramp | 0.33 % | 0.58 % | 0.16 % | 6 % | ramp |
-| Whole circuit: error at codes 8, 56, 8 and 63 | 0.33 % | 0.56 % | 0.15 % | 6 % | step |
+| Collector peak, 10 us supply ramp | 1.301 V | 1.313 V | 1.310 V | 1.5 V | ramp |
+| Current error after the ramp | 0.78 % | 0.95 % | 0.69 % | 6 % | ramp |
+| Whole circuit: error at codes 8, 56, 8 and 63 | 0.77 % | 0.93 % | 0.68 % | 6 % | step |
 | Whole circuit: settling, 8 to 56 and back | 3.76 us | 4.07 us | 3.48 us | 5 us | step |
-| Whole circuit: supply current at code 63 | 298 uA | 298 uA | 299 uA | 550 uA (tt) | step |
-| Model against transistors, error at code 32 | 0.010 pp | 0.011 pp | 0.006 pp | 1.5 pp | model |
+| Whole circuit: supply current at code 63 | 295 uA | 294 uA | 296 uA | 550 uA (tt) | step |
+| Model against transistors, error at code 32 | 0.010 pp | 0.011 pp | 0.007 pp | 1.5 pp | model |
+| DAC alone against its code law, ten codes (own row of signoff/dac.toml) | 0.50 % | 0.50 % | 0.48 % | 1 % | dac_block |
 | Clocks taken by the 48-code ramps, up and down (own row) | 48.0, 48.0 | 48.0, 48.0 | 48.0, 48.0 | 47.5 to 48.5 | step |
 | Fall below the running peak in a rising ramp (own row) | 0.002 LSB | 0.002 LSB | 0.001 LSB | 1 LSB | step |
-| Rise above the running low in a falling ramp (own row) | 0.005 LSB | 0.004 LSB | 0.004 LSB | 1 LSB | step |
-| Overshoot after 8 to 56 (stretch) | 4.0 % | 4.4 % | 3.6 % | 5 % | step |
-| Undershoot after 56 to 8 (stretch, missed) | 12.9 % | 13.7 % | 12.4 % | 5 % | step |
-| Current with CLK held high 20 us mid-ramp, against its code (own row) | 0.19 % | 0.41 % | 0.00 % | 1 % | clock_stop |
-| Current with CLK held low 20 us mid-ramp, against its code (own row) | 0.25 % | 0.49 % | 0.06 % | 1 % | clock_stop |
-| Overlap of a switch pair's lines (own rows) | 0.92 to 0.94 ns | 1.29 to 1.38 ns | 0.72 to 0.77 ns | 0.5 to 2 ns | drivers |
-| Lower line of a switch pair, code rising and falling (own rows) | 0.55, 0.82 % | 0.47, 0.66 % | 0.74, 1.14 % | 10 % of VDDD | step |
-| Largest voltage across an hv device pair, whole circuit | 2.54 V | 2.53 V | 2.97 V | 3.3 V | step |
-| Largest voltage across an hv device pair, supply ramp | 2.54 V | 2.43 V | 2.97 V | 3.3 V | ramp |
-| Largest voltage across an hv device pair, VCC held off 20 us | 2.75 V | 2.67 V | 3.19 V | 3.3 V | order |
+| Rise above the running low in a falling ramp (own row) | 0.004 LSB | 0.004 LSB | 0.004 LSB | 1 LSB | step |
+| Overshoot after 8 to 56 (stretch) | 4.1 % | 4.5 % | 3.7 % | 5 % | step |
+| Undershoot after 56 to 8 (stretch, missed) | 12.9 % | 13.8 % | 12.4 % | 5 % | step |
+| Current with CLK held high 20 us mid-ramp, against its code (own row) | 0.61 % | 0.75 % | 0.50 % | 1 % | clock_stop |
+| Current with CLK held low 20 us mid-ramp, against its code (own row) | 0.68 % | 0.84 % | 0.58 % | 1 % | clock_stop |
+| Overlap of a switch pair's lines (own rows) | 0.90 to 0.94 ns | 1.26 to 1.38 ns | 0.71 to 0.76 ns | 0.5 to 2 ns | drivers |
+| Lower line of a switch pair, code rising and falling (own rows) | 0.53, 0.87 % | 0.44, 0.71 % | 0.69, 1.21 % | 10 % of VDDD | step |
+| Largest voltage across an hv device pair, whole circuit | 2.54 V | 2.56 V | 2.97 V | 3.3 V | step |
+| Largest voltage across an hv device pair, supply ramp | 2.54 V | 2.46 V | 2.97 V | 3.3 V | ramp |
+| Largest voltage across an hv device pair, VCC held off 20 us | 2.74 V | 2.67 V | 3.19 V | 3.3 V | order |
 | Collector peak through hold, release and late VCC (own row) | 1.284 V | 1.265 V | 1.312 V | 1.5 V | limiter_block |
 | Highest collector, fixed loads 10 nA to 200 uA (own row) | 1.307 V | 1.300 V | 1.311 V | 1.5 V | limiter_load |
 | Collector swing at those loads (own row) | 0 mV | 0 mV | 0 mV | 10 mV | limiter_load |
 | rppd noise against 4kTR (own row) | 8.8e-5 % | 9.3e-5 % | 8.2e-5 % | 1 % | noise_rppd |
 
 The mismatch figures come from the 30 fixed-seed samples of `signoff run signoff/servo.toml`, and
-every sample gives a value at every corner. The logic's self-checking bench and reset test
+every sample gives a value at every corner. signoff 1.6c prints accuracy_mismatch as an error,
+because it reads the lock's out_of_reach records as file names, and still writes its figures to
+spec/values.csv (signoff/pending). The logic's self-checking bench and reset test
 (`logic`) print 0 failures and 0 unknown outputs, and the flow (`flow`) routes servo_ctrl with no
 violation and a worst slack of 0.161 ns (hold, fast corner), with setup slack of 9.05 ns at slow.
 The accuracy row with mismatch is out of reach with the kit's HBT mismatch model
 (doc/failures.rst). signoff/pending lists every open item with its reason. That CI run took
-18.6 minutes on 8 cores.
+17.9 minutes on 8 cores, against 18.6 minutes for 3fc8e21 before the DAC was drawn.
+
+The drawn DAC moved the static error up by 0.37 to 0.53 % at the three corners, because its LSB is
+0.3 IREF against the code law's 19/63, which takes 0.5 % off code 63. The clock-stop, start-up and
+whole-circuit error rows move with it, and line and drift improved. doc/datasheet.rst lists every
+figure that moved, with its cause.
 
 ## Using it
 

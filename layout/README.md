@@ -109,7 +109,7 @@ the replica's base track and the RBASE strap. LVS catches it.
 The drawn DAC holds every device of netlist/dac.spice: the unit sources of the reference diode,
 the offset branch and the six bits in a common-centroid array, and the cascodes, switch pairs,
 cascode bias and the reference's gate resistor beside it. layout/dac.py writes it. The block
-measures 112.5 x 139.4 um.
+measures 112.5 x 140.1 um.
 
 ![DAC layout](../doc/dac_layout.png)
 
@@ -143,17 +143,17 @@ and two flat ones above and below. Each unit then sees active and poly at the ar
 every side. All their terminals are on VDD, and LVS drops them.
 
 Each row has a VDD rail on a well tap below it, a poly bar that joins its gates above it, and nine
-Metal2 tracks over it, one for each drain net (REFMID for the reference) and one for VBP. A unit's drain rises on Metal1 to
-its net's track. The tracks run east to nine Metal3 buses, which drop to a Metal2 channel under
-the array.
+Metal2 tracks over it, one for each drain net (REFMID for the reference) and one for VBP. A unit's
+drain rises on Metal1 to its net's track. The tracks run east to nine Metal3 buses, which drop to a
+Metal2 channel under the array.
 
 ### Periphery
 
 The cascodes stand in one VDD well under the channel, bottoms aligned on the VCASC line, with
-fingers of at most 24 um. The reference has a cascode too, with its start-up clamp beside it. Each bit's switch pair stands under its cascode in a well of its own on
-the pair's common node, with the two sources facing each other across the well tap. The DACOUT
-and GND lines run on Metal2 under all the pairs. The cascode bias and the gate resistor XRGATE sit
-west of the cascodes.
+fingers of at most 24 um. The reference has a cascode too, with its start-up clamp beside it. Each
+bit's switch pair stands under its cascode in a well of its own on the pair's common node, with the
+two sources facing each other across the well tap. The DACOUT and GND lines run on Metal2 under all
+the pairs. The cascode bias and the gate resistor XRGATE sit west of the cascodes.
 
 ### Ports
 
@@ -171,14 +171,24 @@ The servo's benches simulate the DAC from build/layout/dac_merged.spice, which `
 writes. It is Magic's extraction, every wiring capacitance included, with each set of identical
 fingers in parallel written as one device with m by tools/merge_parallel.py. The kit's mismatch
 model draws such a device with sigma divided by sqrt(m W L), the spread of the set's total current.
-Finger by finger, the whole-circuit operating point failed and the step run took twice as long
-(doc/failures.rst).
+Finger by finger, the whole-circuit operating point failed at typical and the step run at typical
+passed its 20-minute limit (doc/failures.rst). The DAC's own row and LVS use Magic's extraction
+finger by finger.
 
 ### Checks
 
 signoff/dac.toml runs the kit's DRC deck, LVS against netlist/dac.spice, capacitance extraction,
 and the row dac_code_error from bench/dac_block.spice. That bench holds DACOUT at 1.25 V and prints
 the output against IREF times (1 + 19 code / 63) at codes 0, 1, 2, 4, 8, 16, 31, 32, 62 and 63.
+
+| Check | Result |
+|---|---|
+| DRC | no violation |
+| LVS | 251 fingers, 4 of them dummies; 51 devices and 33 nets on each side once parallel fingers are merged and the dummies dropped, match |
+| Wiring capacitance | 2537 fF |
+| dac_code_error at tt, slow and fast | 0.50, 0.50 and 0.48 % |
+
+These come from the clean-clone CI run of 504f7e7. The extraction carries capacitance only.
 
 The planted fault tests/faults/dac_unit_via_left_out.patch leaves out the Via1 that joins one bit 5
 unit's drain to its track. LVS catches it.

@@ -566,6 +566,19 @@ with the code-0 error at 0.003 % (-0.289 % before). Scratch copies with every ne
 19:63 ratio, 1323 fingers of 0.32 x 3 um, with the cascoded reference gave -0.28, -0.36 and -0.42 %
 at slow, but would more than double the array's area, so the near ratio stays.
 
+The cascode alone broke start-up. In the supply ramp at fast (``signoff sim signoff/servo.toml ramp
+--corner fast``), VCASC was not yet there while VDD rose, the cascode stayed off, and the bench's
+10 uA sink pulled IREF until 11.2 V stood across the cascode (hv_stress_ramp, 3.3 V limit). A
+diode-tied PMOS from REFMID to IREF (XCLAMP) now carries the reference while the cascode is off:
+the ramp's hv figure went back to 2.97 V at fast, and REFMID stays within 0.99 V (fast) and 1.17 V
+(slow) of IREF through the ramp. In operation the clamp's V_SG is 0.32, 0.50 and 0.10 V at tt, slow
+and fast against the 1.04, 1.13 and 0.94 V at which it carries 10 uA (DAC alone, code 0, Magic's
+extraction), and the dc figures moved by 2e-4 %. At fast the cascode itself keeps only 0.10 V, so
+there the reference's drain sits 33 mV above the sources'. In the ramp IREF starts 1.08 V (fast)
+and 1.23 V (slow) below ground while VDD is near zero, because the bench's sink is ideal and the
+reference needs a V_SG of about 1 V. The plain diode needed the same V_SG, so it would have done
+the same by that reckoning; the previous design's waveform was not read.
+
 
 Lost operating point at the 31 to 32 carry
 ------------------------------------------

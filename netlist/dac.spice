@@ -239,17 +239,20 @@ XB5_96 SOURCE5 VBP VDD VDD sg13_hv_pmos w=2u l=3u ng=1
 * Cascode bias
 XBIASP BIASN VBP VDD VDD sg13_hv_pmos w=4u l=3u ng=1 $ 2 uA, 2 um per uA
 XBIASN BIASN BIASN GND GND sg13_hv_nmos w=2u l=2u ng=1 $ 2 uA sink mirror
-XBIASM VCASC BIASN GND GND sg13_hv_nmos w=2u l=2u ng=1
-XBIASD VCASC VCASC VDD VDD sg13_hv_pmos w=1u l=8u ng=1 $ weak, 0.57 to 0.79 V across the sources
+XBIASM VCASC BIASN GND GND sg13_hv_nmos w=2u l=2u ng=1 $ copies the 2 uA into the VCASC diode
+XBIASD VCASC VCASC VDD VDD sg13_hv_pmos w=1u l=8u ng=1 $ weak, 0.56 to 0.78 V across the sources
 
 * Cascodes
 * Each cascode is 2 um wide per uA, as the reference is, so that every source sees the same
 * drain voltage. Fingers stop at 24 um.
-XCASREF IREF VCASC REFMID VDD sg13_hv_pmos w=20u l=1u ng=1 $ 0.2 V overdrive at IREF
+* At the fast corner the reference's cascode keeps only 0.10 V across it, at the edge of
+* saturation, so there the reference's drain sits 33 mV above the sources' and not level with them.
+XCASREF IREF VCASC REFMID VDD sg13_hv_pmos w=20u l=1u ng=1 $ 2 um per uA, as the offset's
 * The clamp holds IREF within a V_SG of REFMID while VCASC is not yet there, as at power-up, when
 * the reference's cascode is off and the IREF sink would pull its node far below ground. In
-* operation it sits 0.07 to 0.5 V short of conducting and carries nothing that the reference misses.
-XCLAMP IREF IREF REFMID VDD sg13_hv_pmos w=4u l=1u ng=1 $ about 1.2 V at 10 uA
+* operation its V_SG is the cascode's 0.10 to 0.50 V, 0.6 V or more below what 10 uA needs, and
+* whatever it carries still comes from the reference units.
+XCLAMP IREF IREF REFMID VDD sg13_hv_pmos w=4u l=1u ng=1 $ 0.94 to 1.13 V at 10 uA over the corners
 XCASOFF DACOUT VCASC OFFSET VDD sg13_hv_pmos w=20u l=1u ng=1 $ same as the reference's
 XCAS0 COMMON0 VCASC SOURCE0 VDD sg13_hv_pmos w=6u l=1u ng=1
 XCAS1 COMMON1 VCASC SOURCE1 VDD sg13_hv_pmos w=12u l=1u ng=1
@@ -259,7 +262,8 @@ XCAS4 COMMON4 VCASC SOURCE4 VDD sg13_hv_pmos w=96u l=1u ng=4
 XCAS5 COMMON5 VCASC SOURCE5 VDD sg13_hv_pmos w=192u l=1u ng=8
 
 * Switch pairs
-* Each pair sits in its own well on its common node. The dump switches are long so that a
+* Each switch is 1 um wide for each LSB of its bit. Each pair sits in its own well on its common
+* node. The dump switches are long so that a
 * dumping pair's common node sits near DACOUT, 1.22 to 1.33 V over the corners. A lower node
 * would forward-bias the off output switch's drain into its well at 125 C.
 XOUT0 DACOUT DB0 COMMON0 COMMON0 sg13_hv_pmos w=1u l=1u ng=1 $ 80 mV on, leak-limited

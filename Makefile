@@ -15,7 +15,7 @@ PYTHON_DEP := $(filter $(VENV)/bin/python,$(PYTHON))
 
 NETLISTS := netlist/servo_bias.spice netlist/dac.spice netlist/limiter.spice netlist/ota.spice \
   netlist/core.spice netlist/drivers.spice
-HV_DECKS := step ramp order
+HV_DECKS := step ramp order enable
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all venv logic layout layout-png hv hv-check test check step crossings emitter-sweep model-records datasheet datasheet-table signoff pending clean
@@ -107,6 +107,7 @@ model-records: $(PYTHON_DEP)
 datasheet: $(PYTHON_DEP) logic layout model-records
 	signoff sim signoff/servo.toml dc --corner tt,slow,fast --samples 0 --out $(BUILD)/datasheet/dc
 	signoff sim signoff/servo.toml step --corner tt --out $(BUILD)/datasheet/step
+	signoff sim signoff/servo.toml enable --corner tt --out $(BUILD)/datasheet/enable
 	signoff sim signoff/servo.toml loop --corner tt --out $(BUILD)/datasheet/loop
 	signoff sim crossings/servo_crossings.toml emitter_sweep --corner tt --schematic --out $(BUILD)/datasheet/emitter_sweep
 	$(PYTHON) doc/plots.py --runs $(BUILD)/datasheet --records $(BUILD)/model --out doc

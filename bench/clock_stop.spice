@@ -35,7 +35,11 @@ RCODE3 code3_source code3 1k
 RCODE4 high_source code4 1k
 RCODE5 high_source code5 1k
 
-XSERVO vdd vcc vddd 0 iref clk rst_n code0 code1 code2 code3 code4 code5 lna_b lna_c lna_e servo_bias
+* enable pin high
+VENABLE enable_source 0 {vddd}
+RENABLE enable_source enable 1k
+
+XSERVO vdd vcc vddd 0 iref clk rst_n code0 code1 code2 code3 code4 code5 lna_b lna_c lna_e enable servo_bias
 XLOAD lna_b lna_c lna_e vcc rfin 0 lna_load
 VRF rfin 0 0
 

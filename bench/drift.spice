@@ -28,7 +28,11 @@ RDB3 dcomp db3 1k
 RDB4 dcomp db4 1k
 RDB5 dcomp db5 1k
 
-XSERVO vdd vcc 0 iref d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 lna_b lna_c lna_e servo_analog
+* enable lines at the drivers' levels, running
+RRUN vddd run 1k
+ROFF 0 off 1k
+
+XSERVO vdd vcc 0 iref d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 lna_b lna_c lna_e run off vddd servo_analog
 XLOAD lna_b lna_c lna_e vcc rfin 0 lna_load
 VRF rfin 0 0
 

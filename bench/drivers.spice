@@ -36,7 +36,7 @@ RAB4 low_bar_source ab4 50
 RAB5 high_bar_source ab5 50
 
 * drivers into the switch gates and their wires
-XDRIVERS vddd 0 a0 a1 a2 a3 a4 a5 ab0 ab1 ab2 ab3 ab4 ab5 d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 drivers
+XDRIVERS vddd 0 a0 a1 a2 a3 a4 a5 ab0 ab1 ab2 ab3 ab4 ab5 d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 vddd run off drivers
 XDAC vdd 0 iref d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 dacout vbp dac
 CWD0 d0 0 15f
 CWD1 d1 0 15f

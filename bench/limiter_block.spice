@@ -22,7 +22,11 @@ XDAC DACMID VBP VDD VDD sg13_hv_pmos w=400u l=3u ng=20 as=76p ad=76p ps=439.6u p
 XDACCASC DACDRAIN VBC DACMID VDD sg13_hv_pmos w=100u l=0.5u ng=10 as=19p ad=19p ps=113.4u pd=103.8u
 VDACOUT DACDRAIN DACOUT 0
 
-XDUT LIMITERVDD VCC GND DACOUT VCOL VBP HOLD limiter
+* enable lines running
+VRUNLINE RUN GND {vddd}
+VOFFLINE OFF GND 0
+VLOGICLINE VDDD GND {vddd}
+XDUT LIMITERVDD VCC GND DACOUT VCOL VBP HOLD RUN OFF VDDD limiter
 
 * Collector node and replica, with a probe in the collector
 CCOL VCOL GND 4p
@@ -33,7 +37,7 @@ VREPLICA VCOL COLLECTOR 0
 XREPLICA COLLECTOR BASE GND GND npn13G2 Nx=1 selft=0
 
 * Servo amplifier, the limiter's own companion on the hold line
-XOTA AMPLIFIERVDD GND VCOL VCC DRIVE VBP HOLD ota
+XOTA AMPLIFIERVDD GND VCOL VCC DRIVE VBP HOLD OFF VDDD ota
 .ends fixture
 
 * Run 1: VDD ramps from 0 in 10 us once VCC is up

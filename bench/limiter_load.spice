@@ -21,7 +21,10 @@ XCASCBIAS VBC VBC VDD VDD sg13_hv_pmos w=5u l=3u ng=1 as=1.7p ad=1.7p ps=10.68u 
 .subckt loaded VDD VCC GND VBP VBC VCOL
 XDAC DACMID VBP VDD VDD sg13_hv_pmos w=440u l=3u ng=22 as=83.6p ad=83.6p ps=483.56u pd=448.36u
 XDACCASC DACOUT VBC DACMID VDD sg13_hv_pmos w=100u l=0.5u ng=10 as=19p ad=19p ps=113.4u pd=103.8u
-XDUT VDD VCC GND DACOUT VCOL VBP HOLD limiter
+VRUNLINE RUN GND {vddd}
+VOFFLINE OFF GND 0
+VLOGICLINE VDDD GND {vddd}
+XDUT VDD VCC GND DACOUT VCOL VBP HOLD RUN OFF VDDD limiter
 CCOL VCOL GND 4p
 .ends loaded
 
@@ -42,7 +45,10 @@ ILOAD200U LOAD200U GND PULSE(200u {1.05*200u+20n} 50u 10n 10n 100u 200u)
 * Servo copy at full scale, with the collector held at VCC as the closed loop holds it
 XSERVODAC SERVOMID VBP VDD VDD sg13_hv_pmos w=400u l=3u ng=20 as=76p ad=76p ps=439.6u pd=407.6u
 XSERVOCASC SERVODAC VBC SERVOMID VDD sg13_hv_pmos w=100u l=0.5u ng=10 as=19p ad=19p ps=113.4u pd=103.8u
-XSERVODUT VDD VCC GND SERVODAC SERVOCOL VBP SERVOHOLD limiter
+VSERVORUN SERVORUN 0 {vddd}
+VSERVOOFF SERVOOFF 0 0
+VSERVOLOGIC SERVOLOGIC 0 {vddd}
+XSERVODUT VDD VCC GND SERVODAC SERVOCOL VBP SERVOHOLD SERVORUN SERVOOFF SERVOLOGIC limiter
 VSERVOCOL SERVOCOL VCC 0
 
 .control

@@ -24,8 +24,10 @@ RREF VBP 0 1G
 VHOLD HOLD_SOURCE 0 DC 0 PWL(0 {vdd} 1u {vdd} 1.1u 0)
 RHOLD HOLD_SOURCE HOLD 1k
 
-* Device under test
-XOTA VDD_OTA 0 INP SENSE OUT VBP HOLD ota
+* Device under test, running
+VOFFLINE OTA_OFF 0 0
+VLOGICLINE OTA_VDDD 0 {vddd}
+XOTA VDD_OTA 0 INP SENSE OUT VBP HOLD OTA_OFF OTA_VDDD ota
 
 * LNA base path
 XRF OUT TAP 0 rppd w=2u l=3.6u

@@ -61,8 +61,8 @@ Pins
      - Ground and substrate
    * - IREF
      - input
-     - about VDD - 1 V
-     - 10 uA reference current, sunk to ground
+     - 0.24 V at slow, 0.41 V at tt, 0.60 V at fast, a V_GS under VDDD
+     - 10 uA reference current, sunk to ground. The IP opens the path while EN is low
    * - CLK
      - input
      - VDDD
@@ -75,6 +75,11 @@ Pins
      - input
      - VDDD
      - Target code, sampled on the rising clock edge
+   * - EN
+     - input
+     - VDDD
+     - High: the servo runs. Low: the IP and the LNA are powered down, and the logic keeps its
+       code and goes on stepping toward CODE
    * - LNA_B
      - RF
      - about 0.6 to 1.1 V

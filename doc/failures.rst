@@ -593,3 +593,53 @@ dumps, and at the next whole code the bits that turn off open their outputs. The
 in 8.2 s, and at whole codes the figures are those of the half-code sweep within 5e-5 % (slow
 nominal 0.950414 against 0.950464 %, fast sample 29 9.31388 % in both). All 90 samples of
 ``signoff sim signoff/servo.toml dc`` then gave values, with a smallest step of 0.827 LSB.
+
+
+Powered-down hv stress at VDD of 3.6 V
+--------------------------------------
+
+The first power-down circuit cut every bias current at EN low: an NMOS switch opened the IREF
+path, so the reference diode and every mirror on VBP carried leakage only, the limiter held as
+with VCC missing, its gate and NBIAS were pulled to ground, and a pull-down held the LNA base
+feed at ground. Its currents and times met their rows, but in the ``enable`` bench (``signoff sim
+signoff/servo.toml enable --corner fast``, schematic of the OTA, limiter and drivers, extracted core
+and DAC) an hv pair reached 3.93 V at the fast corner and 3.35 V at typical, against 3.3 V. Each
+cause below was found in that bench's waveforms, and in a steady-state copy of it held at code 63
+with EN low (scratch, not committed). Four changes were tried:
+
+1. Cause: the logic goes on stepping while EN is low, with no current in the DAC, and each falling
+   switch gate coupled its floating common node down to -0.33 V at fast (xcas3 drain to well
+   3.93 V), which also forward-biases the switch wells into the substrate. Fix: while EN is low
+   the logic drives both lines of every pair high, so both switches of each pair conduct and no
+   line moves however the code steps (rtl/servo_ctrl.sv; servo_ctrl_tb checks it, 32 power-downs,
+   the code stepping while down in 26). Typical then gave 3.29 V and fast 3.59 V.
+2. Cause: with no current, each PMOS diode rose to within 0.14 to 0.26 V of VDD and each NMOS
+   diode fell to 0.2 V, so every PMOS-to-NMOS hand-off of the mirrors held nearly all of VDD:
+   3.60 V across XNBIASFEED with NBIAS pulled to ground. Dropping that pull-down gave 3.38 V steady
+   (XBIASP, XNBIASFEED, XCASFEED at 3.38 V, the IREF switch at 3.35 V, M6C at 3.36 V).
+3. A trickle out of the reference alone, from a 1 nA-class NMOS sink whose gate stood on three
+   stacked diodes from OFF, gave 3.37 V steady for 0.78 uA of VDD current at fast. Not kept: the
+   NMOS diodes fed by one or two PMOS units still sat at 0.26 V.
+4. Fix: a keeper. lv PMOS held off, gate at VDDD and source at OFF, leak 12 nA/um at the fast
+   corner and 33 pA/um at typical, as the hv devices' own leakage grows, into the NMOS diodes
+   NBIAS and CASCN and into a diode whose mirror draws 0.12 uA out of the reference diode. The
+   steady state at fast then gave 3.25 V at worst (XBIASP) for 5.9 uA of VDD current.
+
+The keeper left two transients at the fast corner, both at wake. M6 turned on before CASC, and
+M6C's gate, a weak node, rode up with its source, so M6C held 3.56 V with the OTA output still at
+ground; XM6P, an own-well PMOS with its gate at ground under M6C, keeps M6C's drain a V_SG above
+ground (3.17 V at worst in the same wake). RUN's edge, coupled through the IREF switch's overlap,
+lifted IREFDAC from 3.20 to 3.29 V before the switch conducted; a weak pull-up in the RUN buffer
+makes the edge about 15 ns long, and IREFDAC stays within 4 mV of 3.20 V.
+
+Operating point at VDD of 0 V with the keeper
+---------------------------------------------
+
+With the keeper in, the ``enable`` bench at typical found no operating point at its start, VDD at
+0 V: dynamic and true gmin stepping, source stepping and the transient operating point all failed,
+with 'The temperature limiting function received NaN'. A scratch copy of the steady-state deck
+failed the same way with the keeper's devices taken out again, its ports still in, so the keeper
+only moved a point that was already close to failing. A 1 Tohm shunt on every node, as the operating-point benches carry, did not help;
+100 Gohm did. Fix: the ``enable`` bench carries ``.option rshunt=1e11``, 10 pA per volt. The other
+benches that start from VDD at 0 V (step, ramp, order, clock_stop) found their points at tt, slow
+and fast with the keeper in, from their full decks stopped after the operating point.

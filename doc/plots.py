@@ -112,6 +112,24 @@ def plot_step(runs, out):
     plt.close(figure)
 
 
+def plot_enable(runs, out):
+    time, current, enable = read_wrdata(run_folder(runs, "enable", "tt") / "enable_current.txt",
+                                        ("time", "i(v.xload.vsense)", "v(enable)"))
+    window = time > 15e-6
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), sharex=True,
+                                         gridspec_kw={"height_ratios": (3, 1)})
+    top.plot(time[window] * 1e6, current[window] * 1e3)
+    bottom.plot(time[window] * 1e6, enable[window])
+    top.set_ylabel("LNA current (mA)")
+    bottom.set_ylabel("EN (V)")
+    bottom.set_xlabel("time (us)")
+    for axis in (top, bottom):
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "enable.png", dpi=90)
+    plt.close(figure)
+
+
 def plot_loop(runs, out):
     figure, (gain, phase) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     for code in (0, 63):
@@ -171,7 +189,7 @@ def main():
     parser.add_argument("--runs", default="build/datasheet", help="folder of the signoff sim runs")
     parser.add_argument("--records", default="build/model", help="folder of the model records")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
-    parser.add_argument("--only", choices=("current", "step", "loop", "noise", "emitter"),
+    parser.add_argument("--only", choices=("current", "step", "enable", "loop", "noise", "emitter"),
                         help="draw this plot alone")
     arguments = parser.parse_args()
     out = Path(arguments.out)
@@ -180,6 +198,7 @@ def main():
     # draw each plot from its run
     for key, name, draw, source in (("current", "current and error", plot_current, arguments.runs),
                                     ("step", "step response", plot_step, arguments.runs),
+                                    ("enable", "power-down and wake", plot_enable, arguments.runs),
                                     ("loop", "loop gain", plot_loop, arguments.runs),
                                     ("noise", "bias noise", plot_noise, arguments.records),
                                     ("emitter", "emitter path", plot_emitter, arguments.runs)):

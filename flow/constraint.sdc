@@ -26,6 +26,13 @@ set_input_delay -clock clk 0 [get_ports rst_n]
 set_max_delay 10 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
+# Enable
+# EN is asynchronous and reaches the outputs through gates alone, so it carries a bound like
+# the reset's.
+set_input_delay -clock clk 0 [get_ports en]
+set_max_delay 10 -ignore_clock_latency -from [get_ports en]
+set_false_path -hold -from [get_ports en]
+
 # Driver outputs
 set_output_delay -clock clk -max 5 [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]

@@ -408,7 +408,10 @@ RREFERENCE iref 0 1g
 VCODE code 0 0
 {switch_gates("code")}
 XDAC vdd 0 iref d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 dacout vbp dac
-XLIM vdd vcc 0 dacout vcol vbp hold limiter
+VLOGIC vddd 0 {{vddd}}
+VRUN run 0 {{vddd}}
+VOFF off 0 0
+XLIM vdd vcc 0 dacout vcol vbp hold run off vddd limiter
 VCOLLECTOR vcc vcol 0
 CHOLD hold 0 20f
 
@@ -464,7 +467,9 @@ RFEED feed inp 1g
 CFEED inp 0 1
 ILOAD out 0 {load:.4g}
 IPROBE 0 out dc 0 ac 1
-XOTA vdd 0 inp vcc out vbp hold ota
+VLOGIC vddd 0 {{vddd}}
+VOFF off 0 0
+XOTA vdd 0 inp vcc out vbp hold off vddd ota
 
 .control
 set wr_singlescale
@@ -498,7 +503,10 @@ RREFERENCE iref 0 1g
 CREFERENCE iref 0 1p
 VCODE code 0 {code}
 {switch_gates("code")}
-XSERVO vdd vcc 0 iref d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 lna_b lna_c lna_e servo_analog
+VLOGIC vddd 0 {{vddd}}
+VRUN run 0 {{vddd}}
+VOFF off 0 0
+XSERVO vdd vcc 0 iref d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 lna_b lna_c lna_e run off vddd servo_analog
 XLOAD lna_b lna_c lna_e vcc rfin 0 lna_load
 VRF rfin 0 0
 

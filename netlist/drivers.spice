@@ -13,7 +13,7 @@ XPFAST STACK IN VDDD VDDD sg13_lv_pmos w={2 * wn} l=0.13u ng={ngates} $ series p
 XPLATE OUT DELAYED STACK VDDD sg13_lv_pmos w={2 * wn} l=0.13u ng={ngates} $ late input next to the output, so that the stack node is already high
 .ends drive_line
 
-.subckt drivers VDDD GND A0 A1 A2 A3 A4 A5 AB0 AB1 AB2 AB3 AB4 AB5 D0 D1 D2 D3 D4 D5 DB0 DB1 DB2 DB3 DB4 DB5
+.subckt drivers VDDD GND A0 A1 A2 A3 A4 A5 AB0 AB1 AB2 AB3 AB4 AB5 D0 D1 D2 D3 D4 D5 DB0 DB1 DB2 DB3 DB4 DB5 EN RUN OFF
 
 * D is the NOR of AB and its delayed copy, and DB the same of A. Each output stage grows with its
 * bit's switch count, so that the charge the switches couple back into a low line lifts it by
@@ -37,5 +37,17 @@ XLD4 AB4 D4 VDDD GND drive_line wn=8u ngates=4 delay_side=10.65u $ four times th
 XLDB4 A4 DB4 VDDD GND drive_line wn=8u ngates=4 delay_side=10.65u $ four times the width, 172 fF
 XLD5 AB5 D5 VDDD GND drive_line wn=8u ngates=4 delay_side=10.05u $ four times the width, 153 fF
 XLDB5 A5 DB5 VDDD GND drive_line wn=8u ngates=4 delay_side=10.05u $ four times the width, 153 fF
+
+* enable buffer, RUN high and OFF low while the servo runs
+* OFF drives the LNA base pull-down and the limiter's gate pull-down, about 40 fF with its wire,
+* and sources the keeper's leakage, 0.1 uA at the fast corner. From EN falling to the LNA current
+* under 1 % of its code takes 15 ns in all (enable bench, tt and fast). RUN drives the IREF switch
+* and the limiter's hold gate, about 70 fF with its wire, and rises slowly: a fast edge, coupled
+* through the IREF switch's overlap, lifted IREFDAC from its powered-down 3.20 V to 3.29 V at the
+* fast corner before the switch conducted.
+XNOFF OFF EN GND GND sg13_lv_nmos w=1u l=0.13u ng=1 $ small loads, minimum width
+XPOFF OFF EN VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1 $ twice the NMOS for equal edges
+XNRUN RUN OFF GND GND sg13_lv_nmos w=1u l=0.13u ng=1 $ RUN falls at once
+XPRUN RUN OFF VDDD VDDD sg13_lv_pmos w=0.5u l=2u ng=1 $ weak, RUN rises in about 15 ns at the fast corner and IREFDAC stays within 4 mV of 3.20 V
 
 .ends drivers

@@ -1,6 +1,6 @@
 * Series limiter with start-up hold
 
-.subckt limiter VDD VCC GND DACOUT VCOL VBP HOLD
+.subckt limiter VDD VCC GND DACOUT VCOL VBP HOLD RUN OFF VDDD
 
 * Series device and gate top
 XLIMIT DACOUT GATE VCOL GND sg13_hv_nmos w=400u l=1u ng=40 as=79p ad=76p ps=435.8u pd=415.2u $ 0.5 uA/um at 200 uA, about 20 mV of drop once the replica conducts
@@ -23,6 +23,7 @@ XPRETAIL PRETAIL NBIAS GND GND sg13_hv_nmos w=38u l=3u ng=1 as=12.92p ad=12.92p 
 
 * Hold the gate off
 XGATEOFF GATE HOLD GND GND sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ takes the 20 uA precharge
+XGATEDOWN GATE OFF GND GND sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ empties the gate capacitor while powered down, when the hold has no feed
 
 * Collector clamp
 * XCLAMPSTOP blocks the paths from VCC through the clamp and pause pairs into the grounded gate
@@ -62,6 +63,7 @@ XBELOWSINK BELOWVCC NBIAS GND GND sg13_hv_nmos w=6u l=3u ng=1 as=2.04p ad=2.04p 
 
 * NMOS bias
 XNBIASFEED NBIAS VBP VDD VDD sg13_hv_pmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA
+XNBIASKEEP NBIAS VDDD OFF VDDD sg13_lv_pmos w=4u l=0.13u ng=1 $ power-down keeper, 48 nA at the fast corner holds NBIAS at 0.39 V
 XNBIAS NBIAS NBIAS GND GND sg13_hv_nmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long for matching
 
 * Headroom replica of the OTA input stack
@@ -84,7 +86,8 @@ XHOLDTOP HOLD HOLD HOLDMID GND sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=
 XHOLDMID HOLDMID HOLDMID HOLDLOW GND sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clamp
 XHOLDLOW HOLDLOW HOLDLOW GND GND sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clamp
 XRELEASE HOLD READY RELEASE GND sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ strong against the 1 uA feed
-XVCCSENSE RELEASE VCC GND GND sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long, sinks the 1 uA feed only with VCC above about 1 V
+XVCCSENSE RELEASE VCC SENSERUN GND sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long, sinks the 1 uA feed only with VCC above about 1 V
+XRUNSENSE SENSERUN RUN GND GND sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ EN low holds as a missing VCC does
 CWHOLD HOLD GND 50f
 
 * DAC current to ground while held

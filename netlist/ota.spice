@@ -1,6 +1,6 @@
 * Servo OTA
 
-.subckt ota VDD GND INP INN OUT VBP HOLD
+.subckt ota VDD GND INP INN OUT VBP HOLD OFF VDDD
 
 * Split tail
 * Each half of the tail feeds one source of the pair, so RDEG carries no bias
@@ -26,12 +26,17 @@ CGATE GATE GND 15f $ return from far end of RB
 * Second stage
 XM2 OUT STAGE1 GND GND sg13_hv_nmos w=100u l=1u ng=10 as=22p ad=19p ps=124.4u pd=103.8u $ g_m2 near 0.8 mS
 XM6 SOURCE6 VBP VDD VDD sg13_hv_pmos w=120u l=3u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u $ 60 uA from VBP
-XM6C OUT CASC SOURCE6 SOURCE6 sg13_hv_pmos w=120u l=1u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u $ own well, takes the rest of VDD when OUT is low
+XM6C OUTP CASC SOURCE6 SOURCE6 sg13_hv_pmos w=120u l=1u ng=8 as=27.3p ad=22.8p ps=153.6u pd=123u $ own well
+* XM6P's gate is at ground, so its source OUTP stands a V_SG above ground however low OUT is
+* pulled, and M6C never holds the whole of VDD: powered down, and while waking, when M6 turns on
+* before CASC settles and M6C's gate follows its source up, OUT sits at ground.
+XM6P OUT GND OUTP OUTP sg13_hv_pmos w=90u l=1u ng=6 as=21.6p ad=17.1p ps=122.88u pd=92.28u $ own well, wide: 0.13 to 0.23 V across it running at the fast corner
 
 * Cascode bias for M6
 * M6C keeps M6 below 3.3 V from drain to source whatever OUT does, in the hold and while the
 * servo pulls OUT down after VCC arrives late. The weak diode leaves M6 0.8 to 1.1 V.
 XCASFEED CASCN VBP VDD VDD sg13_hv_pmos w=4u l=3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA
+XCASCNKEEP CASCN VDDD OFF VDDD sg13_lv_pmos w=4u l=0.13u ng=1 $ power-down keeper, 48 nA at the fast corner keeps XCASFEED under 3.3 V
 XCASN CASCN CASCN GND GND sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 uA sink mirror
 XCASM CASC CASCN GND GND sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 uA into the diode
 XCASD CASC CASC VDD VDD sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak, so CASC sits 1.74 to 1.79 V below VDD over the corners

@@ -5,6 +5,7 @@ module servo_ctrl (
     input  logic       clk,
     input  logic       rst_n,
     input  logic [5:0] code,
+    input  logic       en,
     output logic [5:0] dac,
     output logic [5:0] dac_n
 );
@@ -48,7 +49,10 @@ module servo_ctrl (
 
     // Drive both lines of each pair from the one register, so they move together at the rising
     // edge. The drivers delay each line's rise, which gives the overlap of the two switches.
-    assign dac   = present;
-    assign dac_n = ~present;
+    // While EN is low both lines stand high, which turns both switches of every pair on, and the
+    // lines stay still however the code steps: with no current in the DAC, a switch gate falling
+    // would couple its common node below ground. EN reaches the outputs without the clock.
+    assign dac   = present | {6{~en}};
+    assign dac_n = ~present | {6{~en}};
 
 endmodule

@@ -13,7 +13,7 @@ module servo_ctrl_reset_tb;
     wire  [5:0] dac;
     wire  [5:0] dac_n;
 
-    servo_ctrl dut (.clk(clk), .rst_n(rst_n), .code(code), .dac(dac), .dac_n(dac_n));
+    servo_ctrl dut (.clk(clk), .rst_n(rst_n), .code(code), .en(1'b1), .dac(dac), .dac_n(dac_n));
 
     int seed = SEED;
     int checks = 0;

@@ -11,16 +11,18 @@ module servo_ctrl_tb;
 
     localparam logic [1:0] OUTPUT_ON = 2'b10;
     localparam logic [1:0] DUMP_ON = 2'b01;
+    localparam logic [1:0] BOTH_ON = 2'b11;
 
     typedef enum {NO_EDGE, RISING, FALLING} clock_edge_t;
 
     logic       clk = 1'b0;
     logic       rst_n;
     logic [5:0] code = '0;
+    logic       en = 1'b1;
     wire  [5:0] dac;
     wire  [5:0] dac_n;
 
-    servo_ctrl dut (.clk(clk), .rst_n(rst_n), .code(code), .dac(dac), .dac_n(dac_n));
+    servo_ctrl dut (.clk(clk), .rst_n(rst_n), .code(code), .en(en), .dac(dac), .dac_n(dac_n));
 
     // reference model
     logic [5:0] sampled = '0;
@@ -32,6 +34,7 @@ module servo_ctrl_tb;
     real         last_rise = 0.0;
     clock_edge_t edge_seen = NO_EDGE;
     bit          reset_seen = 1'b0;
+    bit          wake_seen = 1'b0;
     event        boundary;
 
     // pair tracking
@@ -53,6 +56,8 @@ module servo_ctrl_tb;
     int resets_mid_ramp = 0;
     int stops_high = 0;
     int stops_low = 0;
+    int power_downs = 0;
+    int stepped_while_down = 0;
 
     function automatic int draw(input int low, input int high);
         return low + int'($unsigned($random(seed)) % (high - low + 1));
@@ -77,9 +82,10 @@ module servo_ctrl_tb;
         bit         good;
 
         checks++;
-        if (dac !== present || dac_n !== ~present) begin
+        if (dac !== (present | {6{~en}}) || dac_n !== (~present | {6{~en}})) begin
             model_mismatches++;
-            report($sformatf("dac %b dac_n %b, model %b %b", dac, dac_n, present, ~present));
+            report($sformatf("dac %b dac_n %b, model %b %b, en %b", dac, dac_n, present, ~present,
+                             en));
         end
 
         for (int i = 0; i < 6; i++) begin
@@ -88,10 +94,14 @@ module servo_ctrl_tb;
             good = 1'b1;
             if (!primed)
                 good = 1'b1;
+            else if (!en)
+                good = new_pair === BOTH_ON;
             else if (new_pair !== OUTPUT_ON && new_pair !== DUMP_ON)
                 good = 1'b0;
             else if (reset_seen)
                 good = new_pair === DUMP_ON;
+            else if (wake_seen)
+                good = 1'b1;
             else if (new_pair !== old_pair) begin
                 good = edge_seen == RISING;
                 if (good && new_pair === OUTPUT_ON)
@@ -109,6 +119,7 @@ module servo_ctrl_tb;
         primed = 1'b1;
         edge_seen = NO_EDGE;
         reset_seen = 1'b0;
+        wake_seen = 1'b0;
     endtask
 
     // run the 20 MHz clock on a 25 ns grid, step the model at each rising edge
@@ -134,7 +145,7 @@ module servo_ctrl_tb;
         -> boundary;
     end
 
-    // flag a line that moves away from the rising and reset edges
+    // flag a line that moves away from the rising, reset and EN edges
     always @(dac or dac_n)
         if ($realtime != last_move) begin
             off_edge++;
@@ -145,7 +156,7 @@ module servo_ctrl_tb;
     // Wait 1 ps, the time precision, so that the zero-delay updates of the time step have settled.
     always @(dac or dac_n) begin
         #0.001;
-        if (dac_n !== ~dac) begin
+        if (en && dac_n !== ~dac) begin
             uncomplemented++;
             report($sformatf("dac %b dac_n %b are not complements", dac, dac_n));
         end
@@ -177,6 +188,36 @@ module servo_ctrl_tb;
 
     task automatic settle();
         repeat (140) @(boundary);
+    endtask
+
+    // power down for a while, maybe with a new code or a reset, and wake
+    // The model goes on stepping while EN is low, so the lines must wake at the stepped code.
+    task automatic power_down(input bit new_code, input bit with_reset);
+        logic [5:0] entry_code;
+
+        set_code(code);
+        last_move = $realtime;
+        en = 1'b0;
+        power_downs++;
+        entry_code = present;
+        if (new_code)
+            set_code(6'(draw(0, 63)));
+        if (with_reset) begin
+            repeat (draw(1, 5)) @(boundary);
+            #(draw(2, 23));
+            assert_reset();
+            repeat (draw(1, 3)) @(boundary);
+            #(draw(2, 23));
+            rst_n = 1'b1;
+        end
+        dwell();
+        if (present != entry_code)
+            stepped_while_down++;
+        repeat (draw(0, 1)) @(boundary);
+        #(draw(2, 23));
+        last_move = $realtime;
+        wake_seen = 1'b1;
+        en = 1'b1;
     endtask
 
     // time a full ramp from the sampling edge to the last step
@@ -279,6 +320,29 @@ module servo_ctrl_tb;
         set_code(6'd33);
         settle();
 
+        // power down at full scale, step to zero while down, and wake
+        $display("Directed power-downs");
+        set_code(6'd63);
+        settle();
+        power_down(1'b0, 1'b0);
+        settle();
+        set_code(6'd63);
+        settle();
+        last_move = $realtime;
+        en = 1'b0;
+        power_downs++;
+        set_code(6'd0);
+        settle();
+        if (present != 6'd63)
+            stepped_while_down++;
+        #(draw(2, 23));
+        last_move = $realtime;
+        wake_seen = 1'b1;
+        en = 1'b1;
+        settle();
+        power_down(1'b1, 1'b1);
+        settle();
+
         // reset in the middle of ramps
         $display("Directed resets");
         reset_mid_ramp();
@@ -296,6 +360,9 @@ module servo_ctrl_tb;
             end else if (choice < 88) begin
                 reset_mid_ramp();
                 dwell();
+            end else if (choice < 93) begin
+                power_down(draw(0, 1), draw(0, 4) == 0);
+                dwell();
             end else begin
                 stop_clock(draw(0, 1), draw(0, 1), draw(0, 4) == 0);
                 dwell();
@@ -311,10 +378,14 @@ module servo_ctrl_tb;
         end
         $display("Resets in a ramp %0d, clock stops high %0d and low %0d",
                  resets_mid_ramp, stops_high, stops_low);
+        $display("Power-downs %0d, of which the code stepped while down in %0d",
+                 power_downs, stepped_while_down);
         $display("Model mismatches %0d, pair faults %0d, pairs not complements %0d",
                  model_mismatches, pair_faults, uncomplemented);
-        $display("Changes away from the rising edges %0d, directions missing %0d, ramp faults %0d",
+        $display("Changes away from the rising edges %0d, directions or steps while down missing %0d, ramp faults %0d",
                  off_edge, missing_directions, ramp_faults);
+        if (stepped_while_down == 0)
+            missing_directions++;
         $display("RESULT servo_ctrl_tb failures %0d checks %0d",
                  model_mismatches + pair_faults + uncomplemented + off_edge + missing_directions
                  + ramp_faults, checks);

@@ -53,10 +53,11 @@ direction, and the cascode drain is never left without a path.
 | VCC | supply | 1.2 V | LNA collector rail and the servo's reference |
 | VDDD | supply | 1.08 to 1.32 V | Logic rail and the swing of the DAC switch gates |
 | GND | ground | 0 V | Ground and substrate |
-| IREF | input | about VDD - 1 V | 10 uA reference, sunk to ground |
+| IREF | input | 0.24 to 0.60 V | 10 uA reference, sunk to ground; the IP opens the path while EN is low |
 | CLK | input | VDDD | 20 MHz clock |
 | RST_N | input | VDDD | Asynchronous reset, active low, sets the DAC code to 0 |
 | CODE0 to CODE5 | input | VDDD | Target code, sampled on the rising clock edge |
+| EN | input | VDDD | High: the servo runs. Low: the IP and the LNA are powered down; the logic keeps its code and goes on stepping toward CODE |
 | LNA_B, LNA_C, LNA_E | RF | | LNA array base, collector and emitter |
 
 ## Results

@@ -31,7 +31,8 @@ it, with one register a bit driving both gate lines of that bit's switch pair. E
 falls at once and rises about 1 ns later, so the switch that turns on conducts before the other
 turns off, and the DAC output is never left without a path. The overlap ends by itself, so a
 clock that stops in either state leaves the DAC at a code. The limiter keeps the DAC current away from the replica until the OTA has
-headroom and VCC is present, then releases it slowly enough for the loop to follow.
+headroom and VCC is present, then releases it slowly enough for the loop to follow. EN low
+powers the IP and the LNA down (Power-down and wake, below).
 
 Pins
 ----

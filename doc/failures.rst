@@ -632,6 +632,16 @@ ground (3.17 V at worst in the same wake). RUN's edge, coupled through the IREF 
 lifted IREFDAC from 3.20 to 3.29 V before the switch conducted; a weak pull-up in the RUN buffer
 makes the edge about 15 ns long, and IREFDAC stays within 4 mV of 3.20 V.
 
+The clean-clone CI run of f59f4db then missed hv_stress_order at the fast corner, 3.45 V, in the
+order bench's case that ramps VDD with EN low. Powered down from a dead start, the trickle took
+microseconds to charge the OTA's tail nodes, the limiter's STACK and HOLDTOP, and the DAC's own
+bias BIASN, so at the end of the 10 us ramp M5A and M5B held 3.45 V, XTAIL 3.45 V and the DAC's
+XBIASM 3.41 V. Followers from VDDD with their gates at OFF hold SA, SB, STACK and HOLDTOP a
+threshold under VDDD, which left XBIASM at 3.40 V, inside the drawn DAC. Scratch copies of that
+run (order at fast, 41 s each) set the reference trickle: twice the first gave 3.24 V for 10.1 uA
+of VDD current with EN low, 1.5 times with NBIAS's leaker halved 3.29 V for 7.3 uA, and 1.8
+times with NBIAS's leaker halved 3.24 V for 8.5 uA, which the circuit keeps.
+
 Operating point at VDD of 0 V with the keeper
 ---------------------------------------------
 

@@ -63,10 +63,14 @@ XBELOWSINK BELOWVCC NBIAS GND GND sg13_hv_nmos w=6u l=3u ng=1 as=2.04p ad=2.04p 
 
 * NMOS bias
 XNBIASFEED NBIAS VBP VDD VDD sg13_hv_pmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA
-XNBIASKEEP NBIAS VDDD OFF VDDD sg13_lv_pmos w=4u l=0.13u ng=1 $ power-down keeper, 48 nA at the fast corner holds NBIAS at 0.39 V
+XNBIASKEEP NBIAS VDDD OFF VDDD sg13_lv_pmos w=2u l=0.13u ng=1 $ power-down keeper, 24 nA at the fast corner; more only feeds XPRETAIL's nineteen times
 XNBIAS NBIAS NBIAS GND GND sg13_hv_nmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long for matching
 
 * Headroom replica of the OTA input stack
+* Powered down, the trickle takes microseconds to charge STACK and HOLDTOP after VDD arrives, so
+* followers from VDDD hold them a threshold under VDDD, off VDD's ground side. Running, OFF is low.
+XSTACKHOLD VDDD OFF STACK GND sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ follower, off while STACK sits above VDDD
+XHOLDTOPHOLD VDDD OFF HOLDTOP GND sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ follower, as XSTACKHOLD
 XTAIL STACK VBP VDD VDD sg13_hv_pmos w=6u l=3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 3 uA, same density as the OTA tail
 XRMARGIN STACK HEAD GND rppd w=0.5u l=100u $ 52 kohm, 0.16 V of margin over the OTA stack
 XPAIR READY VCC HEAD HEAD sg13_hv_pmos w=24u l=2u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u $ same density as the OTA input device

@@ -7,6 +7,11 @@
 * current and costs no headroom at 2.7 V.
 XM5A SA VBP VDD VDD sg13_hv_pmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ half tail, 5 uA
 XM5B SB VBP VDD VDD sg13_hv_pmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ half tail, 5 uA
+* Powered down, followers from VDDD hold the tail nodes a threshold under VDDD while the trickle
+* is still charging the pair's wells after VDD arrives. Running, OFF is low and SA and SB sit
+* above VDDD, so the followers are off.
+XSAHOLD VDDD OFF SA GND sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, on the tail node
+XSBHOLD VDDD OFF SB GND sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XSAHOLD
 
 * Degenerated input pair
 XM1A STAGE1 INP SA SA sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ weak inversion, own well

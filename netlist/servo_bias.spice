@@ -23,7 +23,7 @@ XLIM VDD VCC GND DACOUT VCOL VBP HOLD RUN OFF VDDD limiter
 * leakers' drains are their sources at V_SG below zero, and KEEP sits at ground.
 XKEEPFEED KEEP VDDD OFF VDDD sg13_lv_pmos w=2u l=0.13u ng=1 $ 24 nA at the fast corner, 70 pA at typical
 XKEEP KEEP KEEP GND GND sg13_hv_nmos w=2u l=2u ng=1 $ diode, 0.33 V at 24 nA at the fast corner
-XKEEPREF IREFDAC KEEP GND GND sg13_hv_nmos w=10u l=2u ng=1 $ five times, about 0.12 uA: VBP 0.40 V under VDD at the fast corner
+XKEEPREF IREFDAC KEEP GND GND sg13_hv_nmos w=18u l=2u ng=1 $ nine times, about 0.2 uA: enough to bring the DAC's own bias inside 3.3 V within a few us of VDD arriving with EN low
 
 * servo amplifier
 XOTA VDD GND VCOL VCC OTAOUT VBP HOLD OFF VDDD ota

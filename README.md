@@ -22,17 +22,18 @@ to the 10 uA reference that you supply.
                  +-- R_BR = 25 (R_F + R_BL) -------> replica base
 
 The limiter holds the DAC current off until the OTA input stage has headroom and VCC is
-present, then releases it slowly. The DAC dumps its unused current to ground.
+present, then releases it slowly. The DAC dumps its unused current to ground. EN low powers the
+IP and the LNA down, and EN high wakes the servo through the same hold at the code the logic kept.
 
 | Block | File | Contents |
 |---|---|---|
 | core | netlist/core.spice | Replica, 25 LNA units, R_F, R_BL with the C_F tap, R_BR, R_ER |
 | dac | netlist/dac.spice | 209 unit fingers in a common-centroid array (reference and offset of 10 each, bit k of 3 x 2^k), a cascode on every branch and on the reference, switch pairs, cascode bias |
-| ota | netlist/ota.spice | Two-stage Miller OTA with C_c and R_z, cascoded output stage, hold that closes the second stage on itself |
-| limiter | netlist/limiter.spice | Series NMOS, tracking gate bias, collector clamp, start-up hold |
-| servo_ctrl | rtl/servo_ctrl.sv | Code sampling, one-LSB-a-clock stepping, async reset to 0, one register a bit for both lines of its switch pair |
-| drivers | netlist/drivers.spice | Transistor-level NOR stages at VDDD, one for each switch gate line, that fall at once and rise after an RC delay of about 1 ns |
-| servo_bias | netlist/servo_bias.spice | Top level with the co-simulated logic, C_F, C_f, C_COL and the loop probe |
+| ota | netlist/ota.spice | Two-stage Miller OTA with C_c and R_z, cascoded output stage with a grounded-gate guard under the cascode, hold that closes the second stage on itself |
+| limiter | netlist/limiter.spice | Series NMOS, tracking gate bias, collector clamp, start-up hold, which EN low holds as a missing VCC does |
+| servo_ctrl | rtl/servo_ctrl.sv | Code sampling, one-LSB-a-clock stepping, async reset to 0, one register a bit for both lines of its switch pair, both lines high while EN is low |
+| drivers | netlist/drivers.spice | Transistor-level NOR stages at VDDD, one for each switch gate line, that fall at once and rise after an RC delay of about 1 ns, and the EN buffer that gives RUN and OFF |
+| servo_bias | netlist/servo_bias.spice | Top level with the co-simulated logic, C_F, C_f, C_COL, the loop probe, the IREF switch, the LNA base pull-down and the power-down keeper |
 
 The logic runs in the whole-circuit benches as a co-simulation. `make logic` maps
 rtl/servo_ctrl.sv onto the kit's sg13g2 cells with Yosys, writes the functional gate-level

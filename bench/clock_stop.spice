@@ -39,6 +39,11 @@ RCODE5 high_source code5 1k
 VENABLE enable_source 0 {vddd}
 RENABLE enable_source enable 1k
 
+* Tie every node to ground through 1 Tohm, as in the operating-point benches. Without it the
+* operating point at VDD of 0 V took ngspice's transient fallback at slow, and the run stalled or
+* stopped at its first time step.
+.option rshunt=1e12
+
 XSERVO vdd vcc vddd 0 iref clk rst_n code0 code1 code2 code3 code4 code5 lna_b lna_c lna_e enable servo_bias
 XLOAD lna_b lna_c lna_e vcc rfin 0 lna_load
 VRF rfin 0 0

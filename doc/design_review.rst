@@ -333,3 +333,56 @@ are those of the CI run of 3fc8e21, and the datasheet lists how far the drawn DA
        fd719d4 on this machine: dc at slow with its 30 samples 284 s against 267 s (the dc bench
        now steps in thirds), step at typical 530 s against 588 s. The CI run named in the
        datasheet took 17.9 minutes against 18.6 minutes for 3fc8e21.
+
+Power-down and wake
+-------------------
+
+The plan's second revision adds EN. No review round checked the hv voltages while powered down
+or the wake at code 63, so the ``enable`` bench prints both at every corner. Figures are from the
+clean-clone CI run of 0162ef5 (schematic OTA, limiter and drivers, extracted core and DAC, logic
+co-simulated), and doc/failures.rst gives the runs that led to the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - hv pairs while powered down at VDD of 3.6 V. With no bias current the diodes of the
+       mirrors drift to the rails, so each PMOS-to-NMOS hand-off holds nearly all of VDD (3.60 V
+       across XNBIASFEED in the first circuit), and the logic stepping with no current in the
+       DAC coupled the switch common nodes below ground (3.93 V at fast, 3.35 V at typical).
+     - high
+     - While EN is low the logic stands both lines of every switch pair high. A keeper of lv
+       PMOS leakers feeds the NMOS diodes and a trickle out of the reference diode, followers
+       from VDDD hold four slow nodes of the OTA and the limiter after VDD arrives with EN low,
+       XM6P keeps the OTA's output cascode off ground, and RUN rises in about 15 ns.
+     - ``enable`` prints the largest pair over both power-downs and wakes, with the own row
+       hv_stress_enable at 3.3 V at every corner: 2.89, 2.67 and 3.23 V at tt,
+       slow and fast. ``order``'s case with EN low, VDD ramping under a live VCC, is in
+       hv_stress_order: 3.30, 2.67 and 3.24 V over its three cases. servo_ctrl_tb
+       checks the lines while EN is low, and catches the planted fault
+       logic_lines_move_while_down.
+   * - E2
+     - The wake at code 63: the servo wakes through the start-up hold at the code that the
+       logic kept, which may be full scale, and the replica collector must stay under 1.5 V.
+     - medium
+     - EN low holds the limiter as a missing VCC does, and its gate is emptied, so every wake
+       passes the hold and the limiter's slow release, though the hold itself lets go soon
+       after EN (E3).
+     - ``enable`` wakes at code 63 and at code 0, with own rows wake_time at 15 us and
+       wake_collector at 1.5 V at every corner: 9.18, 9.12 and 9.91 us to within
+       1 % of code 63, with the collector at 1.327, 1.343 and 1.296 V at most.
+   * - E3
+     - At EN rising the hold releases 0.15 to 0.18 us after EN, since VCC and the headroom already
+       stand, before the OTA's bias has come back from the trickle. The OTA output overshoots and
+       the LNA current pulses for 0.1 to 0.3 us, 0.4 to 0.6 us after EN rises.
+     - medium
+     - Open (signoff/pending, wake-spike). A scratch copy at slow with the hold's RUN sense
+       delayed by an RC of about 1.4 us held the servo 2.5 us longer and removed the pulse.
+     - ``enable``'s LNA current record: peaks of 2.94, 5.40 and 0.80 mA at tt, slow and fast, at
+       codes 63 and 0 alike (CI run of 0162ef5). No row measures it yet.

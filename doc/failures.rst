@@ -653,3 +653,26 @@ only moved a point that was already close to failing. A 1 Tohm shunt on every no
 100 Gohm did. Fix: the ``enable`` bench carries ``.option rshunt=1e11``, 10 pA per volt. The other
 benches that start from VDD at 0 V (step, ramp, order, clock_stop) found their points at tt, slow
 and fast with the keeper in, from their full decks stopped after the operating point.
+
+That check stopped at the operating point. In the clean-clone CI run of 2634dba, which added the
+followers, step and clock_stop at slow reached their points only through the transient fallback;
+clock_stop then stopped at its first time step (1 ns, 'Timestep too small', trouble at the OTA's
+output probe) and step passed its 20-minute time-out. A scratch copy of clock_stop at slow failed
+the same way and ran with the 1 Tohm shunt, through dynamic gmin stepping, and so did the first
+2 us of step at slow (5 s). Fix: step and clock_stop carry ``.option rshunt=1e12`` too, 1 pA per
+volt.
+
+LNA current pulse at wake (open)
+--------------------------------
+
+The ``enable`` record of the clean-clone CI run of 0162ef5 shows the LNA current pulsing at each EN
+rising, 0.4 to 0.6 us after EN, for 0.1 to 0.3 us: to 2.94, 5.40 and 0.80 mA at tt, slow and fast,
+at codes 63 and 0 alike. No row measures it, since the wake row takes the last time outside 1 %.
+Cause, from a scratch copy of the slow run: at wake VCC and the OTA's headroom already stand, so
+the hold lets go 0.18 us after EN, as soon as RUN rises, while the OTA's bias is still coming back
+from the trickle, and the OTA output overshoots to 0.90 V against the 0.78 V at which it waits
+while held. The same copy with the hold's RUN sense taken through 1 Mohm of rppd and 1.35 pF, about
+1.4 us, held the servo 2.5 us longer, kept the OTA output at 0.78 V, and peaked at 0.09 mA in the
+first 3 us. Not yet built into the circuit, nor run at every corner or for the wake time; listed in
+signoff/pending as wake-spike.
+

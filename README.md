@@ -65,7 +65,7 @@ direction, and the cascode drain is never left without a path.
 
 doc/datasheet.rst is the datasheet: the pin table, operating conditions, every specification row
 at every corner with its margin, the main curves, what you must match in the LNA, and the
-start-up sequence. The summary below comes from a CI run of 504f7e7 (`.ci/run` on a clean clone
+start-up sequence. The summary below comes from a CI run of 0162ef5 (`.ci/run` on a clean clone
 with an empty HOME, which runs `make check` and `signoff run` on each configuration; its
 spec/values.csv and run logs), with the bench named in the table. The drawn core and DAC are
 simulated from their extracted netlists (capacitance only, the DAC's parallel fingers merged) and
@@ -75,46 +75,52 @@ every other block from its schematic. Every bench loads the IP with the test loa
 
 | Figure | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
-| Current error, worst of 64 codes | 0.77 % | 0.95 % | 0.68 % | 6 % | dc |
-| Current error with mismatch, mean plus 3 sigma of 30 samples | 20.9 % | 20.5 % | 21.4 % | 6 %, out of reach | dc |
-| Smallest step between codes, worst of 30 mismatch samples | 0.84 LSB | 0.84 LSB | 0.83 LSB | above 0 | dc |
-| Current change over 2.7 to 3.6 V | 0.010 % | 0.010 % | 0.014 % | 1 % | supply |
-| Current drift over -40 to 125 C | 0.65 % | 0.48 % | 0.82 % | 3 % | drift |
-| Phase margin, worst of codes 0 and 63 | 58.8 deg | 62.0 deg | 54.5 deg | 50 deg | loop |
+| Current error, worst of 64 codes | 0.78 % | 0.96 % | 0.66 % | 6 % | dc |
+| Current error with mismatch, mean plus 3 sigma of 30 samples | 24.6 % | 24.2 % | 25.2 % | 6 %, out of reach | dc |
+| Smallest step between codes, worst of 30 mismatch samples | 0.78 LSB | 0.79 LSB | 0.77 LSB | above 0 | dc |
+| Current change over 2.7 to 3.6 V | 0.033 % | 0.055 % | 0.024 % | 1 % | supply |
+| Current drift over -40 to 125 C | 0.67 % | 0.50 % | 0.84 % | 3 % | drift |
+| Phase margin, worst of codes 0 and 63 | 58.7 deg | 62.0 deg | 54.4 deg | 50 deg | loop |
 | Bias noise at LNA_B, 600 MHz | 0.140 nV/rtHz | 0.116 nV/rtHz | 0.172 nV/rtHz | 0.3 nV/rtHz | noise |
-| Collector peak, 10 us supply ramp | 1.301 V | 1.313 V | 1.310 V | 1.5 V | ramp |
-| Current error after the ramp | 0.78 % | 0.95 % | 0.69 % | 6 % | ramp |
-| Whole circuit: error at codes 8, 56, 8 and 63 | 0.77 % | 0.93 % | 0.68 % | 6 % | step |
+| Collector peak, 10 us supply ramp | 1.294 V | 1.311 V | 1.311 V | 1.5 V | ramp |
+| Current error after the ramp | 0.78 % | 0.96 % | 0.66 % | 6 % | ramp |
+| Whole circuit: error at codes 8, 56, 8 and 63 | 0.77 % | 0.95 % | 0.65 % | 6 % | step |
 | Whole circuit: settling, 8 to 56 and back | 3.76 us | 4.07 us | 3.48 us | 5 us | step |
 | Whole circuit: supply current at code 63 | 295 uA | 294 uA | 296 uA | 550 uA (tt) | step |
-| Model against transistors, error at code 32 | 0.010 pp | 0.011 pp | 0.007 pp | 1.5 pp | model |
+| Model against transistors, error at code 32 | 0.004 pp | 0.003 pp | 0.032 pp | 1.5 pp | model |
 | DAC alone against its code law, ten codes (own row of signoff/dac.toml) | 0.50 % | 0.50 % | 0.48 % | 1 % | dac_block |
 | Clocks taken by the 48-code ramps, up and down (own row) | 48.0, 48.0 | 48.0, 48.0 | 48.0, 48.0 | 47.5 to 48.5 | step |
 | Fall below the running peak in a rising ramp (own row) | 0.002 LSB | 0.002 LSB | 0.001 LSB | 1 LSB | step |
 | Rise above the running low in a falling ramp (own row) | 0.004 LSB | 0.004 LSB | 0.004 LSB | 1 LSB | step |
 | Overshoot after 8 to 56 (stretch) | 4.1 % | 4.5 % | 3.7 % | 5 % | step |
-| Undershoot after 56 to 8 (stretch, missed) | 12.9 % | 13.8 % | 12.4 % | 5 % | step |
-| Current with CLK held high 20 us mid-ramp, against its code (own row) | 0.61 % | 0.75 % | 0.50 % | 1 % | clock_stop |
-| Current with CLK held low 20 us mid-ramp, against its code (own row) | 0.68 % | 0.84 % | 0.58 % | 1 % | clock_stop |
+| Undershoot after 56 to 8 (stretch, missed) | 12.9 % | 13.8 % | 12.5 % | 5 % | step |
+| Current with CLK held high 20 us mid-ramp, against its code (own row) | 0.60 % | 0.76 % | 0.47 % | 1 % | clock_stop |
+| Current with CLK held low 20 us mid-ramp, against its code (own row) | 0.68 % | 0.86 % | 0.55 % | 1 % | clock_stop |
 | Overlap of a switch pair's lines (own rows) | 0.90 to 0.94 ns | 1.26 to 1.38 ns | 0.71 to 0.76 ns | 0.5 to 2 ns | drivers |
-| Lower line of a switch pair, code rising and falling (own rows) | 0.53, 0.87 % | 0.44, 0.71 % | 0.69, 1.21 % | 10 % of VDDD | step |
+| Lower line of a switch pair, code rising and falling (own rows) | 0.52, 0.87 % | 0.43, 0.71 % | 0.69, 1.21 % | 10 % of VDDD | step |
 | Largest voltage across an hv device pair, whole circuit | 2.54 V | 2.56 V | 2.97 V | 3.3 V | step |
 | Largest voltage across an hv device pair, supply ramp | 2.54 V | 2.46 V | 2.97 V | 3.3 V | ramp |
-| Largest voltage across an hv device pair, VCC held off 20 us | 2.74 V | 2.67 V | 3.19 V | 3.3 V | order |
+| Largest voltage across an hv device pair, VCC held off 20 us or EN low through the VDD ramp | 3.30 V | 2.67 V | 3.24 V | 3.3 V | order |
 | Collector peak through hold, release and late VCC (own row) | 1.284 V | 1.265 V | 1.312 V | 1.5 V | limiter_block |
 | Highest collector, fixed loads 10 nA to 200 uA (own row) | 1.307 V | 1.300 V | 1.311 V | 1.5 V | limiter_load |
 | Collector swing at those loads (own row) | 0 mV | 0 mV | 0 mV | 10 mV | limiter_load |
 | rppd noise against 4kTR (own row) | 8.8e-5 % | 9.3e-5 % | 8.2e-5 % | 1 % | noise_rppd |
+| Powered-down VDD current, IREF path open (own rows) | 0.30 uA | 0.21 uA | 8.55 uA | 1 uA (tt, slow), 10 uA (fast) | enable |
+| Powered-down LNA current (own row) | 1.0 nA | 1.0 nA | 3.2 nA | 1 uA | enable |
+| EN falling to the LNA current under 1 % of its code (own row) | 15 ns | 23 ns | 15 ns | 2 us | enable |
+| EN rising to within 1 % of the code, worst of codes 0 and 63 (own row) | 9.18 us | 9.12 us | 9.91 us | 15 us | enable |
+| Collector peak while waking (own row) | 1.327 V | 1.343 V | 1.296 V | 1.5 V | enable |
+| Largest voltage across an hv device pair, powered down and woken (own row) | 2.89 V | 2.67 V | 3.23 V | 3.3 V | enable |
 
 The mismatch figures come from the 30 fixed-seed samples of `signoff run signoff/servo.toml`, and
 every sample gives a value at every corner. signoff 1.6c prints accuracy_mismatch as an error,
 because it reads the lock's out_of_reach records as file names, and still writes its figures to
 spec/values.csv (signoff/pending). The logic's self-checking bench and reset test
 (`logic`) print 0 failures and 0 unknown outputs, and the flow (`flow`) routes servo_ctrl with no
-violation and a worst slack of 0.161 ns (hold, fast corner), with setup slack of 9.05 ns at slow.
+violation and a worst slack of 0.166 ns (hold, fast corner), with setup slack of 4.28 ns at slow.
 The accuracy row with mismatch is out of reach with the kit's HBT mismatch model
 (doc/failures.rst). signoff/pending lists every open item with its reason. That CI run took
-17.9 minutes on 8 cores, against 18.6 minutes for 3fc8e21 before the DAC was drawn.
+12.3 minutes on 8 cores, against 17.9 minutes for 504f7e7.
 
 The drawn DAC moved the static error up by 0.37 to 0.53 % at the three corners, because its LSB is
 0.3 IREF against the code law's 19/63, which takes 0.5 % off code 63. The clock-stop, start-up and

@@ -91,7 +91,12 @@ XHOLDMID HOLDMID HOLDMID HOLDLOW GND sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.3
 XHOLDLOW HOLDLOW HOLDLOW GND GND sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clamp
 XRELEASE HOLD READY RELEASE GND sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ strong against the 1 uA feed
 XVCCSENSE RELEASE VCC SENSERUN GND sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long, sinks the 1 uA feed only with VCC above about 1 V
-XRUNSENSE SENSERUN RUN GND GND sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ EN low holds as a missing VCC does
+* The RUN sense comes through an RC, so that at wake the hold stands until the bias is back from
+* the power-down trickle. Taken straight from RUN, the hold let go 0.15 to 0.18 us after EN, the
+* OTA output overshot, and the LNA current pulsed to 5.4 mA at slow.
+XRRUNLATE RUN RUNLATE GND rppd w=0.5u l=2000u $ 1.04 Mohm, narrow, with XCRUNLATE about 1.4 us
+XCRUNLATE RUNLATE GND cap_cmim w=30u l=30u $ 1.35 pF
+XRUNSENSE SENSERUN RUNLATE GND GND sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ EN low holds as a missing VCC does
 CWHOLD HOLD GND 50f
 
 * DAC current to ground while held

@@ -133,7 +133,7 @@ Python model with a transistor-level run at the same corner. Every bench loads t
 test load: the core's 25 LNA units as a common-emitter stage with L_E of 0.1 nH and 0.15 ohm, L_C
 of 4 nH and 6 ohm, and 10 pF to a 50 ohm source and to a 50 ohm load.
 
-The values come from a CI run of 0162ef5 (``.ci/run`` on a clean clone with an empty HOME, which
+The values come from a CI run of 6b1acbf (``.ci/run`` on a clean clone with an empty HOME, which
 runs ``make check`` and then ``signoff run`` on each configuration), and
 ``tools/datasheet_table.py`` (``make datasheet-table``) writes the table from its spec/values.csv.
 signoff calls every transistor-level row "schematic" because the OTA, limiter and drivers come
@@ -147,8 +147,8 @@ and 21.4 % at mean plus 3 sigma at tt, slow and fast, with 22.7, 22.2 and 23.3 %
 sample and a smallest step of 0.83 LSB (30 fixed-seed samples a corner, every one with a value, in
 the CI run of 504f7e7, extracted core and DAC, worst sample and step read from the samples' run
 logs). The same seeds gave 30.1, 29.5 and 31.0 % in the CI run of 3fc8e21 with the schematic DAC,
-and 24.6, 24.2 and 25.2 % in the CI run of 0162ef5 of the table above, after the power-down
-devices were added (worst sample and step not read from that run's logs).
+and 24.6, 24.2 and 25.2 % in the CI run of 0162ef5 after the power-down devices were added
+(worst sample and step not read from that run's logs; the table above is from 6b1acbf).
 The circuit's devices changed, and with them every sample's draws, and 30 samples estimate sigma
 only to about 13 %, so the model's record below is the steadier figure. signoff 1.6c prints this
 row as an error, because it reads the lock's out_of_reach records as file names, and still writes
@@ -407,8 +407,8 @@ While RST_N is low the DAC sits at code 0.
 3. The loop then follows each code change by one LSB a clock.
 
 When VCC arrives late, the hold lasts as long as VCC is missing, with no terminal pair of any
-high-voltage device above 3.3 V even at VDD of 3.6 V (``order`` bench, CI run of 0162ef5: 3.30,
-2.67 and 3.24 V at tt, slow and fast over its three cases, at tt and fast in the case with EN low,
+high-voltage device above 3.3 V even at VDD of 3.6 V (``order`` bench, CI run of 6b1acbf: 3.30,
+2.68 and 3.24 V at tt, slow and fast over its three cases, at tt and fast in the case with EN low,
 where at tt a powered-down node sits within 5 mV of VDD). After VCC arrives the current at code 63 is within 0.95 % of its value at
 every corner 22 us later, and the replica collector peaks at 1.31 V or less.
 
@@ -417,8 +417,8 @@ During a 10 us VDD ramp at code 63 the replica collector peaks at 1.30 to 1.31 V
 
 With EN low from the start, VDD ramping in 10 us under a live VCC at code 63 (``order`` bench),
 the IP stays powered down and draws 5 nA, 1 nA and 8.53 uA from VDD at tt, slow and fast 8 to
-10 us after the ramp (CI run of 0162ef5). At EN rising it wakes at code 63, with the replica
-collector at 1.353, 1.374 and 1.295 V at most. That case takes its reference from a kit NMOS mirror,
+10 us after the ramp (CI run of 6b1acbf). At EN rising it wakes at code 63, with the replica
+collector at 1.341, 1.361 and 1.289 V at most. That case takes its reference from a kit NMOS mirror,
 which passes less than 10 uA at the low IREF pin voltage of tt and slow (below), so its current
 comes out 3.14, 6.56 and 0.63 % under the code's nominal value against 10 uA; the ``enable`` bench
 measures the same wake against the current that its mirror passes.
@@ -430,7 +430,7 @@ Power-down and wake
 
 LNA current and EN at typical, code 0 running, EN low from 20 to 40 us while the code moves to
 63, and low again from 60 to 80 us while it moves back to 0 (``enable`` bench, logic
-co-simulated, extracted core and DAC, CI run of 0162ef5).
+co-simulated, extracted core and DAC, CI run of 6b1acbf).
 
 EN low powers the IP and the LNA down. The drivers block turns EN into two lines at VDDD
 levels: OFF pulls the LNA base feed to ground and empties the limiter's gate, and RUN holds the
@@ -473,8 +473,8 @@ pair sees more than 3.3 V in either state, and doc/failures.rst gives the attemp
      - 487.2 nA
      -
    * - VCC current, powered down: LNA and the limiter's references
-     - 12.9 nA
-     - 9.7 nA
+     - 13.2 nA
+     - 9.6 nA
      - 346.8 nA
      -
    * - EN falling to the LNA current under 1 % of its code, worst of codes 0 and 63
@@ -483,22 +483,22 @@ pair sees more than 3.3 V in either state, and doc/failures.rst gives the attemp
      - 15 ns
      - 2 us
    * - EN rising to within 1 % of code 63
-     - 9.18 us
-     - 9.12 us
-     - 9.91 us
+     - 11.65 us
+     - 14.35 us
+     - 11.12 us
      - 15 us
    * - EN rising to within 1 % of code 0
-     - 4.66 us
-     - 5.87 us
-     - 3.64 us
+     - 7.14 us
+     - 11.17 us
+     - 4.85 us
      - 15 us
    * - Replica collector peak while waking
-     - 1.327 V
-     - 1.343 V
-     - 1.296 V
+     - 1.317 V
+     - 1.330 V
+     - 1.289 V
      - 1.5 V
    * - Largest voltage across an hv device pair, over the run
-     - 2.89 V
+     - 2.88 V
      - 2.67 V
      - 3.23 V
      - 3.3 V
@@ -516,10 +516,10 @@ pair sees more than 3.3 V in either state, and doc/failures.rst gives the attemp
 The largest pair at the fast corner is XBIASP's drain to source, in the DAC's own bias, while
 powered down.
 
-At EN rising the start-up hold lets go 0.15 to 0.18 us after EN, since VCC and the OTA's headroom
-already stand, before the OTA's bias has come back from the trickle, and the LNA current pulses for
-0.1 to 0.3 us, 0.4 to 0.6 us after EN rises: to 2.94, 5.40 and 0.80 mA at tt, slow and fast, at
-codes 63 and 0 alike (the spikes in the plot). This is an open item (``wake-spike`` below).
+At wake the hold senses RUN through an RC of about 1.4 us, so it stands until the bias is back
+from the trickle, and the largest LNA current after each wake is the code's own soft-start
+overshoot: 5.003, 4.904 and 5.042 mA at code 63 and 0.295, 0.294 and
+0.301 mA at code 0, at tt, slow and fast.
 
 The IREF path is an NMOS switch with its gate at RUN, so while running the pin sits a V_GS under
 VDDD, 0.24 V at the slow corner. Your reference sink must deliver its 10 uA from there. The bench's
@@ -529,16 +529,14 @@ are against the current that it passes.
 Open items
 ----------
 
-signoff/pending lists every open item with its reason. Besides accuracy_mismatch, four items
+signoff/pending lists every open item with its reason. Besides accuracy_mismatch, three items
 stand there, each with its recorded attempts in doc/failures.rst:
 
 - ``step-time``: the whole-circuit ``step`` run takes about 4 minutes of CPU at typical, not the 2
   minutes planned (247 s for f59f4db with EN, 221 s for 685fa4e before it, ``signoff sim
   signoff/servo.toml step --corner tt -j 1`` on the same machine). The ``enable`` run adds 306 to
-  345 s of CPU at each corner. CI as a whole took 12.3 minutes on 8 cores for 0162ef5.
+  345 s of CPU at each corner. CI as a whole took 11.1 minutes on 8 cores for 6b1acbf.
 - ``step-undershoot``: the stretch row step_undershoot is missed (12.4 to 13.8 % against 5 %).
-- ``wake-spike``: the LNA current pulse at EN rising, above; a scratch copy at slow with the
-  hold's RUN sense delayed by about 1.4 us removed it, not yet built into the circuit.
 - ``crossing-ota-op``: the block bench ``ota_block`` of ``make crossings`` finds no operating
   point for its open-loop sweep at ss MOS with bcs passives; the whole servo's ``loop`` at that
   crossing converges with 58.4 degrees (doc/crossings.rst).

@@ -339,7 +339,7 @@ Power-down and wake
 
 The plan's second revision adds EN. No review round checked the hv voltages while powered down
 or the wake at code 63, so the ``enable`` bench prints both at every corner. Figures are from the
-clean-clone CI run of 0162ef5 (schematic OTA, limiter and drivers, extracted core and DAC, logic
+clean-clone CI run of 6b1acbf (schematic OTA, limiter and drivers, extracted core and DAC, logic
 co-simulated), and doc/failures.rst gives the runs that led to the fixes.
 
 .. list-table::
@@ -362,9 +362,9 @@ co-simulated), and doc/failures.rst gives the runs that led to the fixes.
        from VDDD hold four slow nodes of the OTA and the limiter after VDD arrives with EN low,
        XM6P keeps the OTA's output cascode off ground, and RUN rises in about 15 ns.
      - ``enable`` prints the largest pair over both power-downs and wakes, with the own row
-       hv_stress_enable at 3.3 V at every corner: 2.89, 2.67 and 3.23 V at tt,
+       hv_stress_enable at 3.3 V at every corner: 2.88, 2.67 and 3.23 V at tt,
        slow and fast. ``order``'s case with EN low, VDD ramping under a live VCC, is in
-       hv_stress_order: 3.30, 2.67 and 3.24 V over its three cases. servo_ctrl_tb
+       hv_stress_order: 3.30, 2.68 and 3.24 V over its three cases. servo_ctrl_tb
        checks the lines while EN is low, and catches the planted fault
        logic_lines_move_while_down.
    * - E2
@@ -372,17 +372,18 @@ co-simulated), and doc/failures.rst gives the runs that led to the fixes.
        logic kept, which may be full scale, and the replica collector must stay under 1.5 V.
      - medium
      - EN low holds the limiter as a missing VCC does, and its gate is emptied, so every wake
-       passes the hold and the limiter's slow release, though the hold itself lets go soon
-       after EN (E3).
+       passes the hold and the limiter's slow release (E3).
      - ``enable`` wakes at code 63 and at code 0, with own rows wake_time at 15 us and
-       wake_collector at 1.5 V at every corner: 9.18, 9.12 and 9.91 us to within
-       1 % of code 63, with the collector at 1.327, 1.343 and 1.296 V at most.
+       wake_collector at 1.5 V at every corner: 11.65, 14.35 and 11.12 us to within
+       1 % of code 63, with the collector at 1.317, 1.330 and 1.289 V at most.
    * - E3
-     - At EN rising the hold releases 0.15 to 0.18 us after EN, since VCC and the headroom already
-       stand, before the OTA's bias has come back from the trickle. The OTA output overshoots and
-       the LNA current pulses for 0.1 to 0.3 us, 0.4 to 0.6 us after EN rises.
+     - At EN rising VCC and the OTA's headroom already stand, so a hold sensed straight from RUN
+       let go 0.15 to 0.18 us after EN, before the OTA's bias had come back from the trickle. The
+       OTA output overshot and the LNA current pulsed to 2.94, 5.40 and 0.80 mA at tt, slow and
+       fast for 0.1 to 0.3 us (CI run of 0162ef5).
      - medium
-     - Open (signoff/pending, wake-spike). A scratch copy at slow with the hold's RUN sense
-       delayed by an RC of about 1.4 us held the servo 2.5 us longer and removed the pulse.
-     - ``enable``'s LNA current record: peaks of 2.94, 5.40 and 0.80 mA at tt, slow and fast, at
-       codes 63 and 0 alike (CI run of 0162ef5). No row measures it yet.
+     - The hold senses RUN through an RC of about 1.4 us, so it stands until the bias is back.
+     - ``enable``'s LNA current record (CI run of 6b1acbf): the largest current after each wake is
+       the code's own soft-start overshoot, 5.003, 4.904 and 5.042 mA at code 63
+       and 0.295, 0.294 and 0.301 mA at code 0. The wake takes 11.65,
+       14.35 and 11.12 us to within 1 % of code 63.

@@ -662,17 +662,19 @@ the same way and ran with the 1 Tohm shunt, through dynamic gmin stepping, and s
 2 us of step at slow (5 s). Fix: step and clock_stop carry ``.option rshunt=1e12`` too, 1 pA per
 volt.
 
-LNA current pulse at wake (open)
---------------------------------
+LNA current pulse at wake
+-------------------------
 
 The ``enable`` record of the clean-clone CI run of 0162ef5 shows the LNA current pulsing at each EN
 rising, 0.4 to 0.6 us after EN, for 0.1 to 0.3 us: to 2.94, 5.40 and 0.80 mA at tt, slow and fast,
 at codes 63 and 0 alike. No row measures it, since the wake row takes the last time outside 1 %.
 Cause, from a scratch copy of the slow run: at wake VCC and the OTA's headroom already stand, so
-the hold lets go 0.18 us after EN, as soon as RUN rises, while the OTA's bias is still coming back
-from the trickle, and the OTA output overshoots to 0.90 V against the 0.78 V at which it waits
+the hold let go 0.18 us after EN, as soon as RUN rose, while the OTA's bias was still coming back
+from the trickle, and the OTA output overshot to 0.90 V against the 0.78 V at which it waits
 while held. The same copy with the hold's RUN sense taken through 1 Mohm of rppd and 1.35 pF, about
 1.4 us, held the servo 2.5 us longer, kept the OTA output at 0.78 V, and peaked at 0.09 mA in the
-first 3 us. Not yet built into the circuit, nor run at every corner or for the wake time; listed in
-signoff/pending as wake-spike.
-
+first 3 us. Fix: the limiter senses RUN through that RC (XRRUNLATE, XCRUNLATE). In the CI run of
+6b1acbf the largest LNA current after each wake is the code's own soft-start overshoot (4.904
+mA at code 63 and 0.294 mA at code 0 at slow), and the wake takes longer: 11.65,
+14.35 and 11.12 us to within 1 % of code 63 at tt, slow and fast, against 9.18, 9.12
+and 9.91 us before, under the 15 us of wake_time.

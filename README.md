@@ -65,7 +65,7 @@ direction, and the cascode drain is never left without a path.
 
 doc/datasheet.rst is the datasheet: the pin table, operating conditions, every specification row
 at every corner with its margin, the main curves, what you must match in the LNA, and the
-start-up sequence. The summary below comes from a CI run of 0162ef5 (`.ci/run` on a clean clone
+start-up sequence. The summary below comes from a CI run of 6b1acbf (`.ci/run` on a clean clone
 with an empty HOME, which runs `make check` and `signoff run` on each configuration; its
 spec/values.csv and run logs), with the bench named in the table. The drawn core and DAC are
 simulated from their extracted netlists (capacitance only, the DAC's parallel fingers merged) and
@@ -76,13 +76,13 @@ every other block from its schematic. Every bench loads the IP with the test loa
 | Figure | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
 | Current error, worst of 64 codes | 0.78 % | 0.96 % | 0.66 % | 6 % | dc |
-| Current error with mismatch, mean plus 3 sigma of 30 samples | 24.6 % | 24.2 % | 25.2 % | 6 %, out of reach | dc |
-| Smallest step between codes, worst of 30 mismatch samples | 0.78 LSB | 0.79 LSB | 0.77 LSB | above 0 | dc |
+| Current error with mismatch, mean plus 3 sigma of 30 samples | 27.2 % | 26.7 % | 27.9 % | 6 %, out of reach | dc |
+| Smallest step between codes, worst of 30 mismatch samples | 0.76 LSB | 0.77 LSB | 0.75 LSB | above 0 | dc |
 | Current change over 2.7 to 3.6 V | 0.033 % | 0.055 % | 0.024 % | 1 % | supply |
 | Current drift over -40 to 125 C | 0.67 % | 0.50 % | 0.84 % | 3 % | drift |
 | Phase margin, worst of codes 0 and 63 | 58.7 deg | 62.0 deg | 54.4 deg | 50 deg | loop |
 | Bias noise at LNA_B, 600 MHz | 0.140 nV/rtHz | 0.116 nV/rtHz | 0.172 nV/rtHz | 0.3 nV/rtHz | noise |
-| Collector peak, 10 us supply ramp | 1.294 V | 1.311 V | 1.311 V | 1.5 V | ramp |
+| Collector peak, 10 us supply ramp | 1.294 V | 1.310 V | 1.311 V | 1.5 V | ramp |
 | Current error after the ramp | 0.78 % | 0.96 % | 0.66 % | 6 % | ramp |
 | Whole circuit: error at codes 8, 56, 8 and 63 | 0.77 % | 0.95 % | 0.65 % | 6 % | step |
 | Whole circuit: settling, 8 to 56 and back | 3.76 us | 4.07 us | 3.48 us | 5 us | step |
@@ -97,10 +97,10 @@ every other block from its schematic. Every bench loads the IP with the test loa
 | Current with CLK held high 20 us mid-ramp, against its code (own row) | 0.60 % | 0.76 % | 0.47 % | 1 % | clock_stop |
 | Current with CLK held low 20 us mid-ramp, against its code (own row) | 0.68 % | 0.86 % | 0.55 % | 1 % | clock_stop |
 | Overlap of a switch pair's lines (own rows) | 0.90 to 0.94 ns | 1.26 to 1.38 ns | 0.71 to 0.76 ns | 0.5 to 2 ns | drivers |
-| Lower line of a switch pair, code rising and falling (own rows) | 0.52, 0.87 % | 0.43, 0.71 % | 0.69, 1.21 % | 10 % of VDDD | step |
+| Lower line of a switch pair, code rising and falling (own rows) | 0.53, 0.87 % | 0.42, 0.71 % | 0.69, 1.21 % | 10 % of VDDD | step |
 | Largest voltage across an hv device pair, whole circuit | 2.54 V | 2.56 V | 2.97 V | 3.3 V | step |
 | Largest voltage across an hv device pair, supply ramp | 2.54 V | 2.46 V | 2.97 V | 3.3 V | ramp |
-| Largest voltage across an hv device pair, VCC held off 20 us or EN low through the VDD ramp | 3.30 V | 2.67 V | 3.24 V | 3.3 V | order |
+| Largest voltage across an hv device pair, VCC held off 20 us or EN low through the VDD ramp | 3.30 V | 2.68 V | 3.24 V | 3.3 V | order |
 | Collector peak through hold, release and late VCC (own row) | 1.284 V | 1.265 V | 1.312 V | 1.5 V | limiter_block |
 | Highest collector, fixed loads 10 nA to 200 uA (own row) | 1.307 V | 1.300 V | 1.311 V | 1.5 V | limiter_load |
 | Collector swing at those loads (own row) | 0 mV | 0 mV | 0 mV | 10 mV | limiter_load |
@@ -108,9 +108,9 @@ every other block from its schematic. Every bench loads the IP with the test loa
 | Powered-down VDD current, IREF path open (own rows) | 0.30 uA | 0.21 uA | 8.55 uA | 1 uA (tt, slow), 10 uA (fast) | enable |
 | Powered-down LNA current (own row) | 1.0 nA | 1.0 nA | 3.2 nA | 1 uA | enable |
 | EN falling to the LNA current under 1 % of its code (own row) | 15 ns | 23 ns | 15 ns | 2 us | enable |
-| EN rising to within 1 % of the code, worst of codes 0 and 63 (own row) | 9.18 us | 9.12 us | 9.91 us | 15 us | enable |
-| Collector peak while waking (own row) | 1.327 V | 1.343 V | 1.296 V | 1.5 V | enable |
-| Largest voltage across an hv device pair, powered down and woken (own row) | 2.89 V | 2.67 V | 3.23 V | 3.3 V | enable |
+| EN rising to within 1 % of the code, worst of codes 0 and 63 (own row) | 11.65 us | 14.35 us | 11.12 us | 15 us | enable |
+| Collector peak while waking (own row) | 1.317 V | 1.330 V | 1.289 V | 1.5 V | enable |
+| Largest voltage across an hv device pair, powered down and woken (own row) | 2.88 V | 2.67 V | 3.23 V | 3.3 V | enable |
 
 The mismatch figures come from the 30 fixed-seed samples of `signoff run signoff/servo.toml`, and
 every sample gives a value at every corner. signoff 1.6c prints accuracy_mismatch as an error,
@@ -120,7 +120,7 @@ spec/values.csv (signoff/pending). The logic's self-checking bench and reset tes
 violation and a worst slack of 0.166 ns (hold, fast corner), with setup slack of 4.28 ns at slow.
 The accuracy row with mismatch is out of reach with the kit's HBT mismatch model
 (doc/failures.rst). signoff/pending lists every open item with its reason. That CI run took
-12.3 minutes on 8 cores, against 17.9 minutes for 504f7e7.
+11.1 minutes on 8 cores, against 17.9 minutes for 504f7e7.
 
 The drawn DAC moved the static error up by 0.37 to 0.53 % at the three corners, because its LSB is
 0.3 IREF against the code law's 19/63, which takes 0.5 % off code 63. The clock-stop, start-up and

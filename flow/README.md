@@ -41,6 +41,7 @@ non-zero when a stage fails, when a figure can't be read, or when a corner has n
 | Derate | 0.95 early and 1.05 late, on cells and nets |
 | code[5:0] | Arrives 1 to 10 ns after the rising edge, driven by sg13g2_buf_4 |
 | rst_n | At most 10 ns from the pin to every register, with no removal check |
+| en | At most 10 ns from the pin to the outputs, which it reaches through gates alone |
 | dac[5:0], dac_n[5:0] | Settle 5 ns before the next rising edge, into 5 fF |
 | Hold margin of the repair | 0.1 ns |
 
@@ -53,12 +54,15 @@ function to simulate.
 
 ## Results
 
-Run: `signoff sim signoff/servo.toml flow --corner tt` on the routed layout.
+Run: the flow bench of the clean-clone CI run of 6b1acbf (`signoff run signoff/servo.toml`), on the
+routed layout.
 
 | Corner | Setup slack | Hold slack |
 |---|---|---|
-| slow | 9.048 ns | 0.457 ns |
-| fast | 9.599 ns | 0.161 ns |
+| slow | 4.279 ns | 0.469 ns |
+| fast | 4.699 ns | 0.166 ns |
 
-The routed layout has no violation. The worst setup path is the 10 ns bound on rst_n, and the
-worst hold path is a DAC code register's feedback through the stepping logic.
+The routed layout has no violation. The setup slack at slow is 4.28 ns against 9.05 ns before the
+en input was added; that run's slack logs give no path, so which path sets it was not read. Before
+en, the worst setup path was the 10 ns bound on rst_n and the worst hold path a DAC code
+register's feedback through the stepping logic.

@@ -172,6 +172,14 @@ module servo_ctrl_tb;
         rst_n = 1'b0;
     endtask
 
+    // hold reset for one to most_boundaries half cycles, then release it between edges
+    task automatic reset_pulse(input int most_boundaries);
+        assert_reset();
+        repeat (draw(1, most_boundaries)) @(boundary);
+        #(draw(2, 23));
+        rst_n = 1'b1;
+    endtask
+
     // change the code between clock edges, in either half cycle
     task automatic set_code(input logic [5:0] value);
         repeat (draw(1, 2)) @(boundary);
@@ -205,10 +213,7 @@ module servo_ctrl_tb;
         if (with_reset) begin
             repeat (draw(1, 5)) @(boundary);
             #(draw(2, 23));
-            assert_reset();
-            repeat (draw(1, 3)) @(boundary);
-            #(draw(2, 23));
-            rst_n = 1'b1;
+            reset_pulse(3);
         end
         dwell();
         if (present != entry_code)
@@ -251,10 +256,7 @@ module servo_ctrl_tb;
         set_code(present < 32 ? 6'd63 - 6'(draw(0, 3)) : 6'(draw(0, 3)));
         repeat (draw(6, 50)) @(boundary);
         #(draw(2, 23));
-        assert_reset();
-        repeat (draw(1, 5)) @(boundary);
-        #(draw(2, 23));
-        rst_n = 1'b1;
+        reset_pulse(5);
     endtask
 
     // stop the clock high or low, maybe change the code or reset while it stands
@@ -274,10 +276,7 @@ module servo_ctrl_tb;
             set_code(6'(draw(0, 63)));
         if (with_reset) begin
             #(draw(2, 10));
-            assert_reset();
-            repeat (draw(1, 3)) @(boundary);
-            #(draw(2, 23));
-            rst_n = 1'b1;
+            reset_pulse(3);
         end
         repeat (draw(1, 10)) @(boundary);
         #(draw(2, 23));

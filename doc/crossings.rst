@@ -12,7 +12,9 @@ the cascoded OTA output and the diode-tied DAC dump. The ``dac_block``, ``ota_bl
 were not repeated with them; the ``drivers`` runs below were made with them. Every run below
 predates the drawn DAC and simulates the schematic DAC, whose widths gave the LSB at 19/63 of IREF.
 The drawn DAC's own row (signoff/dac.toml) covers tt, slow and fast, and its crossings were not
-run.
+run. None of these runs was repeated with the power-down circuit (EN, the keeper, the followers on
+the OTA's tail nodes and the limiter's STACK and HOLDTOP, XM6P under the OTA's output cascode and
+the RC on the limiter's RUN sense), and the ``enable`` bench was not run at the crossings.
 
 The DAC, limiter and drivers keep their function at every crossing, and the IP starts after the
 supply ramp within 1.2 % of its code with the collector at 1.32 V or less. No terminal pair of an

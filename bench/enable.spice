@@ -39,7 +39,8 @@ RENABLE enable_source enable 1k
 
 * Tie every node to ground through 100 Gohm, 10 pA per volt. The operating point at VDD of 0 V
 * needs it with the keeper's devices in; 1 Tohm, as in the other benches, was not enough at
-* typical. Below 5 nA in all reaches the powered-down VDD current this way.
+* typical. What the shunts add to the powered-down VDD current, at most 36 pA a node at 3.6 V,
+* was not measured apart from the rest.
 .option rshunt=1e11
 
 XSERVO vdd vcc vddd 0 iref clk rst_n code0 code1 code2 code3 code4 code5 lna_b lna_c lna_e enable servo_bias

@@ -150,11 +150,10 @@ logs). The same seeds gave 30.1, 29.5 and 31.0 % in the CI run of 3fc8e21 with t
 and 24.6, 24.2 and 25.2 % in the CI run of 0162ef5 after the power-down devices were added
 (worst sample and step not read from that run's logs; the table above is from 6b1acbf).
 The circuit's devices changed, and with them every sample's draws, and 30 samples estimate sigma
-only to about 13 %, so the model's record below is the steadier figure. signoff 1.6c prints this
-row as an error, because it reads the lock's out_of_reach records as file names, and still writes
-its figures to spec/values.csv (signoff/pending). The replica-to-LNA ratio alone spreads by 34 % at
-mean plus 3 sigma with one replica unit, and by 13.5 % with four replica units and 100 LNA units,
-the best figure of three recorded attempts (doc/failures.rst). Meeting 6 % would need 26 replica
+only to about 13 %, so the model's record below is the steadier figure. The replica-to-LNA ratio
+alone spreads by 34.0 % at mean plus 3 sigma with one replica unit, and by 13.5 % with four
+replica units and 100 LNA units, the best figure of three recorded attempts (schematic core,
+typical, 30 samples; doc/attempts/ holds each attempt with the command that ran it). Meeting 6 % would need 26 replica
 units and 650 LNA units. The model's record over 200 samples at each corner gives 26.5 % at tt,
 26.1 % at slow and 27.2 % at fast for the worst code, at mean plus 3 sigma, and no sample that
 loses monotonicity (``make model-records``, model). The design stays with one replica unit, which

@@ -253,7 +253,9 @@ Nx is. The ratio's sigma is then 10 % x sqrt(1/N + 1/(25 N)) for N replica units
 units. Three attempts were measured with a bench that holds both collectors at VCC, drives BIAS
 from a voltage, returns LNA_E through 0.15 ohm, and compares the LNA current with 25 times the
 replica's at 10 uA and 200 uA in the replica. Each used 30 fixed-seed samples at the typical
-corner, on the schematic, in a configuration kept outside signoff/.
+corner, on the schematic, in doc/attempts/core_mismatch.toml, kept outside signoff/ so that CI
+does not run it. doc/attempts/ records each attempt with its change, the command that ran it and
+what it printed, from a rerun on 400f4b4, which gave the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -272,7 +274,7 @@ corner, on the schematic, in a configuration kept outside signoff/.
      - +21.3 %
    * - N = 4, 4 replica and 100 LNA units, each a separate instance
      - more independent draws are the only lever that the model leaves
-     - +0.14 %
+     - +0.15 %
      - 4.46 %
      - +13.5 % and -13.2 %
      - +10.4 %

@@ -113,14 +113,13 @@ every other block from its schematic. Every bench loads the IP with the test loa
 | Largest voltage across an hv device pair, powered down and woken (own row) | 2.88 V | 2.67 V | 3.23 V | 3.3 V | enable |
 
 The mismatch figures come from the 30 fixed-seed samples of `signoff run signoff/servo.toml`, and
-every sample gives a value at every corner. signoff 1.6c prints accuracy_mismatch as an error,
-because it reads the lock's out_of_reach records as file names, and still writes its figures to
-spec/values.csv (signoff/pending). The logic's self-checking bench and reset test
+every sample gives a value at every corner. The logic's self-checking bench and reset test
 (`logic`) print 0 failures and 0 unknown outputs, and the flow (`flow`) routes servo_ctrl with no
 violation and a worst slack of 0.166 ns (hold, fast corner), with setup slack of 4.28 ns at slow.
 The accuracy row with mismatch is out of reach with the kit's HBT mismatch model
-(doc/failures.rst). signoff/pending lists every open item with its reason. That CI run took
-11.1 minutes on 8 cores, against 17.9 minutes for 504f7e7.
+(doc/failures.rst, and each of its three attempts in doc/attempts/). signoff/pending lists every
+open item with its reason. That CI run took 11.1 minutes on 8 cores, against 17.9 minutes for
+504f7e7.
 
 The drawn DAC moved the static error up by 0.37 to 0.53 % at the three corners, because its LSB is
 0.3 IREF against the code law's 19/63, which takes 0.5 % off code 63. The clock-stop, start-up and

@@ -268,11 +268,13 @@ LNA emitter and collector paths
 The servo copies the replica's base voltage to the LNA array, so the LNA current is right only
 while the replica's emitter resistor R_ER is 25 times the resistance of your LNA's emitter path.
 The figure shows the current error against the emitter-path resistance with R_ER left at its
-0.15 ohm setting (``emitter_sweep`` bench, schematic, typical). The error at code 63 passes 2 %
-once the emitter path exceeds about 0.33 ohm, and reaches 3.5 % at 0.5 ohm. Set the core's
-``emitter_ohm`` parameter to your emitter path (0.125 to 1 ohm) and redraw R_ER to the length that
-``netlist/core.spice`` computes. The worst error over all 64 codes then stays at 0.32 % from 0.3 to
-1 ohm (doc/emitter_path.rst).
+0.15 ohm setting (``emitter_sweep`` bench, schematic, typical, from the ``make datasheet`` run
+committed in b90a25c). That run predates the drawn DAC, whose LSB of 0.3 IREF takes a further
+0.5 % off code 63, so the figure shows how the error grows with the emitter path and not the
+present design's values. Set the core's ``emitter_ohm`` parameter to your emitter path (0.125 to
+1 ohm) and redraw R_ER to the length that ``netlist/core.spice`` computes. The sweep's figures
+with R_ER matched also predate the drawn LSB and are withdrawn, and ``make emitter-sweep`` gives
+them for the design as it stands (doc/emitter_path.rst).
 
 The replica collector is held at VCC, while the LNA collector sits below VCC by its collector-path
 drop, 16 mV at code 32 and 30 mV at code 63 with the test load's 6 ohm. Through avalanche and
@@ -392,8 +394,8 @@ digit.
 Start-up
 --------
 
-VDD and VCC may come up in either order (``ramp`` and ``order`` benches). VDDD arriving after
-both was not simulated, so bring VDDD up first or with VDD. Hold RST_N low until VDDD and CLK
+Bring VDDD up before VDD ramps. VDD and VCC may then come up in either order (``ramp`` and
+``order`` benches, which hold VDDD at its level from the start). Hold RST_N low until VDDD and CLK
 run, then release it.
 While RST_N is low the DAC sits at code 0.
 
@@ -405,11 +407,18 @@ While RST_N is low the DAC sits at code 0.
    within 1 % of its value about 8 us after VDD arrives (``step``).
 3. The loop then follows each code change by one LSB a clock.
 
-When VCC arrives late, the hold lasts as long as VCC is missing, with no terminal pair of any
-high-voltage device above 3.3 V even at VDD of 3.6 V (``order`` bench, CI run of 6b1acbf: 3.30,
-2.68 and 3.24 V at tt, slow and fast over its three cases, at tt and fast in the case with EN low,
-where at tt a powered-down node sits within 5 mV of VDD). After VCC arrives the current at code 63 is within 0.95 % of its value at
+When VCC arrives late, the hold lasts as long as VCC is missing. With VDDD up before VDD ramps,
+no terminal pair of any high-voltage device passes 3.3 V at each corner's own VDD, which is 3.3 V
+at tt, 2.7 V at slow and 3.6 V at fast (``order`` bench, CI run of 6b1acbf: 3.30, 2.68 and 3.24 V
+over its three cases, at tt and fast in the case with EN low, where at tt a powered-down node sits
+within 5 mV of VDD). After VCC arrives the current at code 63 is within 0.95 % of its value at
 every corner 22 us later, and the replica collector peaks at 1.31 V or less.
+
+Do not let VDDD rise together with VDD. With VDDD rising over the same microsecond as a VDD ramp
+to 3.6 V, VCC late and code 63, an hv pair passes 3.3 V for a few hundred nanoseconds, which fails
+the project's own 3.3 V row. Until RUN and the reference current arrive, the limiter's NMOS diodes
+sit at ground and its PMOS feed (XNBIASFEED) holds the whole of VDD. That sequence was run
+outside the benches, and no bench runs it. VDDD arriving after VDD was not simulated.
 
 During a 10 us VDD ramp at code 63 the replica collector peaks at 1.30 to 1.31 V, below its
 1.5 V limit (``ramp``).
@@ -512,6 +521,12 @@ pair sees more than 3.3 V in either state, and doc/failures.rst gives the attemp
      - 0.60 V
      -
 
+The wake limit of 15 us holds at the three signed-off corners. It does not hold at every
+combination of the ranges: at ss MOS with wcs passives and HBT, VDD of 3.6 V and 125 C, a run
+outside the benches, with the code moved from 0 to 63 while EN was low, took longer than 15 us
+from EN rising to within 1 % of code 63. The slow part is the limiter's gate release after the
+hold ends. The ``enable`` bench was not run at the crossings of the ranges.
+
 The largest pair at the fast corner is XBIASP's drain to source, in the DAC's own bias, while
 powered down.
 
@@ -528,8 +543,8 @@ are against the current that it passes.
 Open items
 ----------
 
-signoff/pending lists every open item with its reason. Besides accuracy_mismatch, three items
-stand there, each with its recorded attempts in doc/failures.rst:
+signoff/pending lists every open item with its reason. Besides accuracy_mismatch, five items
+stand there. The first three carry their recorded attempts in doc/failures.rst:
 
 - ``step-time``: the whole-circuit ``step`` run takes about 4 minutes of CPU at typical, not the 2
   minutes planned (247 s for f59f4db with EN, 221 s for 685fa4e before it, ``signoff sim
@@ -539,3 +554,7 @@ stand there, each with its recorded attempts in doc/failures.rst:
 - ``crossing-ota-op``: the block bench ``ota_block`` of ``make crossings`` finds no operating
   point for its open-loop sweep at ss MOS with bcs passives; the whole servo's ``loop`` at that
   crossing converges with 58.4 degrees (doc/crossings.rst).
+- ``crossing-wake-time``: at ss MOS, 3.6 V and 125 C the wake to code 63 takes longer than 15 us
+  (Power-down and wake).
+- ``order-vddd-with-vdd``: with VDDD rising together with VDD to 3.6 V, an hv pair passes 3.3 V for
+  a few hundred nanoseconds (Start-up).

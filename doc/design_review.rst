@@ -212,8 +212,8 @@ extracted (capacitance only) and every other block as schematic, unless a row sa
      - An LNA emitter path other than 0.15 ohm.
      - medium
      - The core's ``emitter_ohm`` parameter sets R_ER to 25 times the user's emitter path.
-     - ``make emitter-sweep`` (doc/emitter_path.rst): 7.6 % at 1 ohm with the 0.15 ohm setting,
-       0.32 % at most with R_ER matched.
+     - ``make emitter-sweep`` (doc/emitter_path.rst). Its recorded figures predate the drawn
+       DAC's LSB and are withdrawn.
    * - C9
      - OTA offset and avalanche at code 63 and 125 C.
      - low
@@ -387,3 +387,9 @@ co-simulated), and doc/failures.rst gives the runs that led to the fixes.
        the code's own soft-start overshoot, 5.003, 4.904 and 5.042 mA at code 63
        and 0.295, 0.294 and 0.301 mA at code 0. The wake takes 11.65,
        14.35 and 11.12 us to within 1 % of code 63.
+   * - E4
+     - Claims wider than their runs: VDDD rising with VDD at 3.6 V, the wake at ss MOS, 3.6 V
+       and 125 C, and emitter-path figures predating the drawn LSB.
+     - low
+     - Statements narrowed, stale figures withdrawn.
+     - Nothing rerun.

@@ -9,80 +9,14 @@ core in ``layout/core.py`` carries the 0.15 ohm value, so another value needs th
 the length that ``netlist/core.spice`` computes.
 
 An emitter path that differs from the setting moves the current by about the emitter current
-times the difference, over the thermal voltage. The table gives the current error against the
-test load's emitter-path resistance, first with R_ER left at 0.15 ohm, then with ``emitter_ohm``
-set to the same value. The figures come from the schematic at the typical corner, made by
-``make emitter-sweep`` (``signoff sim crossings/servo_crossings.toml emitter_sweep --corner tt --schematic``).
+times the difference, over the thermal voltage, so the error grows with the code and is largest
+at code 63. ``make emitter-sweep`` (``signoff sim crossings/servo_crossings.toml emitter_sweep
+--corner tt --schematic``) measures it on the schematic at the typical corner. It prints the error
+at codes 0, 32 and 63 for emitter paths from 0.001 to 1 ohm with R_ER left at 0.15 ohm, then for
+0.3 to 1 ohm with ``emitter_ohm`` set to the same value, and the worst error over all 64 codes of
+each set.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Emitter path
-     - R_ER
-     - Code 0
-     - Code 32
-     - Code 63
-   * - 0.001 ohm
-     - 0.15 ohm setting
-     - -0.02 %
-     - +0.83 %
-     - +1.11 %
-   * - 0.1 ohm
-     - 0.15 ohm setting
-     - -0.11 %
-     - +0.16 %
-     - +0.15 %
-   * - 0.15 ohm
-     - 0.15 ohm setting
-     - -0.15 %
-     - -0.18 %
-     - -0.32 %
-   * - 0.2 ohm
-     - 0.15 ohm setting
-     - -0.20 %
-     - -0.51 %
-     - -0.79 %
-   * - 0.3 ohm
-     - 0.15 ohm setting
-     - -0.29 %
-     - -1.17 %
-     - -1.72 %
-   * - 0.5 ohm
-     - 0.15 ohm setting
-     - -0.47 %
-     - -2.45 %
-     - -3.50 %
-   * - 0.75 ohm
-     - 0.15 ohm setting
-     - -0.69 %
-     - -3.99 %
-     - -5.63 %
-   * - 1.0 ohm
-     - 0.15 ohm setting
-     - -0.91 %
-     - -5.47 %
-     - -7.64 %
-   * - 0.3 ohm
-     - matched
-     - -0.15 %
-     - -0.18 %
-     - -0.32 %
-   * - 0.5 ohm
-     - matched
-     - -0.15 %
-     - -0.17 %
-     - -0.31 %
-   * - 0.75 ohm
-     - matched
-     - -0.15 %
-     - -0.17 %
-     - -0.30 %
-   * - 1.0 ohm
-     - matched
-     - -0.15 %
-     - -0.17 %
-     - -0.29 %
-
-With the 0.15 ohm setting the error passes 2 % at code 63 once the emitter path exceeds about
-0.33 ohm. Set ``emitter_ohm`` to your LNA's emitter-path resistance, and the worst error over
-all 64 codes stays at 0.32 % across 0.3 to 1 ohm.
+The recorded figures of that sweep predate the drawn DAC, whose LSB of 0.3 IREF against the code
+law's 19/63 takes a further 0.5 % off code 63, so they are withdrawn and no table is given here.
+The sweep was not rerun on the present netlists. Run ``make emitter-sweep`` for the figures of the
+design as it stands before you choose ``emitter_ohm``.

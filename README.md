@@ -100,7 +100,7 @@ every other block from its schematic. Every bench loads the IP with the test loa
 | Lower line of a switch pair, code rising and falling (own rows) | 0.53, 0.87 % | 0.42, 0.71 % | 0.69, 1.21 % | 10 % of VDDD | step |
 | Largest voltage across an hv device pair, whole circuit | 2.54 V | 2.56 V | 2.97 V | 3.3 V | step |
 | Largest voltage across an hv device pair, supply ramp | 2.54 V | 2.46 V | 2.97 V | 3.3 V | ramp |
-| Largest voltage across an hv device pair, VCC held off 20 us or EN low through the VDD ramp | 3.30 V | 2.68 V | 3.24 V | 3.3 V | order |
+| Largest voltage across an hv device pair, VDDD up before VDD ramps, VCC held off 20 us or EN low through the VDD ramp | 3.30 V | 2.68 V | 3.24 V | 3.3 V | order |
 | Collector peak through hold, release and late VCC (own row) | 1.284 V | 1.265 V | 1.312 V | 1.5 V | limiter_block |
 | Highest collector, fixed loads 10 nA to 200 uA (own row) | 1.307 V | 1.300 V | 1.311 V | 1.5 V | limiter_load |
 | Collector swing at those loads (own row) | 0 mV | 0 mV | 0 mV | 10 mV | limiter_load |
@@ -108,9 +108,15 @@ every other block from its schematic. Every bench loads the IP with the test loa
 | Powered-down VDD current, IREF path open (own rows) | 0.30 uA | 0.21 uA | 8.55 uA | 1 uA (tt, slow), 10 uA (fast) | enable |
 | Powered-down LNA current (own row) | 1.0 nA | 1.0 nA | 3.2 nA | 1 uA | enable |
 | EN falling to the LNA current under 1 % of its code (own row) | 15 ns | 23 ns | 15 ns | 2 us | enable |
-| EN rising to within 1 % of the code, worst of codes 0 and 63 (own row) | 11.65 us | 14.35 us | 11.12 us | 15 us | enable |
+| EN rising to within 1 % of the code, worst of codes 0 and 63 (own row; 15 us holds at these three corners and fails at ss MOS, 3.6 V and 125 C) | 11.65 us | 14.35 us | 11.12 us | 15 us | enable |
 | Collector peak while waking (own row) | 1.317 V | 1.330 V | 1.289 V | 1.5 V | enable |
 | Largest voltage across an hv device pair, powered down and woken (own row) | 2.88 V | 2.67 V | 3.23 V | 3.3 V | enable |
+
+The figures hold at the three corners and in the sequences that the benches run. Two cases
+outside them miss the project's own rows. With VDDD rising together with VDD, within about 1 us to
+3.6 V and VCC late, an hv pair passes 3.3 V for a few hundred nanoseconds, so bring VDDD up before
+VDD. At ss MOS, 3.6 V and 125 C the wake to code 63 takes longer than 15 us. Both were seen in
+runs outside the benches (doc/datasheet.rst, Start-up and Power-down and wake).
 
 The mismatch figures come from the 30 fixed-seed samples of `signoff run signoff/servo.toml`, and
 every sample gives a value at every corner. The logic's self-checking bench and reset test
@@ -158,7 +164,7 @@ that CI needs and runs the same steps.
 - doc/design_review.rst: the review cases, their fixes and the runs that cover them.
 - doc/failures.rst: design failures met on the way, with cause and fix.
 - doc/crossings.rst: each block's shortest bench at the crossings of the ranges (`make crossings`).
-- doc/emitter_path.rst: the current error against the LNA's emitter-path resistance (`make emitter-sweep`).
+- doc/emitter_path.rst: setting R_ER for the LNA's emitter path, and the sweep that measures the error against it (`make emitter-sweep`).
 - flow/README.md: the OpenROAD flow of servo_ctrl and its constraints.
 - `make model-records` runs the Python model's long records (64 codes with 200 mismatch samples at
   each corner, and the bias noise from 100 MHz to 6 GHz) into build/model.
